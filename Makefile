@@ -1,0 +1,41 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Builds netlists, the cosimulation library and the tests
+# ------------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+
+LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
+NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
+
+.PHONY: all netlists cosim test test-tcl test-logic clean
+
+all: netlists cosim
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+clean:
+	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- cosimulation
+COSIM := $(BUILD)/cosim/sf_ctrl_shell.so
+
+cosim: $(COSIM)
+
+# vlnggen names its library after the first .v file and writes it where it runs.
+$(COSIM): rtl/sf_ctrl_shell.v rtl/sf_ctrl.sv
+	@mkdir -p $(@D)
+	cd $(@D) && rm -rf sf_ctrl_shell_obj_dir && \
+	  ngspice vlnggen -- --top-module sf_ctrl_shell \
+	  $(abspath rtl/sf_ctrl_shell.v) $(abspath rtl/sf_ctrl.sv) > vlnggen.log 2>&1
+	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }

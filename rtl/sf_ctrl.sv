@@ -1,0 +1,174 @@
+// -----------------------------------------------------------------------------
+// sf_ctrl.sv
+// Flip sequencer and start-up timing calibration
+// -----------------------------------------------------------------------------
+
+module sf_ctrl #(
+  parameter int BLANK_TICKS = 40
+) (
+  input  logic       rst_n,
+  input  logic       tick,
+  input  logic       off_p,
+  input  logic       off_n,
+  input  logic       res,
+  input  logic       vs_cal,
+  input  logic       vs_high,
+  input  logic       code_force,
+  input  logic [4:0] code_in,
+  output logic       run,
+  output logic       half,
+  output logic       cal_done,
+  output logic [4:0] code,
+  output logic       en_sa1,
+  output logic       en_sa2,
+  output logic       en_sb1,
+  output logic       en_sb2,
+  output logic       en_sc1,
+  output logic       en_sc2
+);
+
+  // ---------------------------------------------------------------- states
+  typedef enum logic [2:0] {
+    IDLE  = 3'd0,
+    STEP1 = 3'd1,
+    STEPZ = 3'd2,
+    STEP3 = 3'd3,
+    BLANK = 3'd4
+  } state_t;
+
+  state_t     state;
+  logic       falling;
+  logic [5:0] blank_count;
+
+  // ---------------------------------------------------------------- arming
+  // Each turn-off edge toggles its side's request flag, and the sequencer
+  // acknowledges it by copying the flag back when the flip ends. An edge
+  // that arrives while a flip or its blanking is under way is dropped.
+  logic toggle_p, toggle_n;
+  logic ack_p, ack_n;
+  logic req_p, req_n;
+  logic busy;
+
+  assign req_p = toggle_p ^ ack_p;
+  assign req_n = toggle_n ^ ack_n;
+  assign busy  = req_p | req_n | (state != IDLE);
+  assign run   = busy;
+
+  always_ff @(negedge off_p or negedge rst_n) begin
+    if (!rst_n)                   toggle_p <= 1'b0;
+    else if (!busy && !vs_high)   toggle_p <= ~ack_p;
+  end
+
+  always_ff @(negedge off_n or negedge rst_n) begin
+    if (!rst_n)                   toggle_n <= 1'b0;
+    else if (!busy && !vs_high)   toggle_n <= ~ack_n;
+  end
+
+  // ---------------------------------------------------------------- calibration state
+  logic [4:0] sar_code;
+  logic [4:0] sar_bit;
+  logic       cal_active;
+  logic       cal_started_low;
+  logic       recal_used;
+  logic       recal_now;
+
+  // A search that began below vs_cal is run once more when VS has risen.
+  assign recal_now = !code_force && cal_started_low && vs_cal && !recal_used;
+
+  // ---------------------------------------------------------------- sequencer
+  always_ff @(posedge tick or negedge rst_n) begin
+    if (!rst_n) begin
+      state           <= IDLE;
+      falling         <= 1'b1;
+      blank_count     <= '0;
+      ack_p           <= 1'b0;
+      ack_n           <= 1'b0;
+      sar_code        <= 5'b10000;
+      sar_bit         <= 5'b10000;
+      cal_active      <= 1'b1;
+      cal_started_low <= 1'b0;
+      recal_used      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: if (req_p || req_n) begin
+          state   <= STEP1;
+          falling <= req_p;
+          if (recal_now) begin
+            sar_code        <= 5'b10000;
+            sar_bit         <= 5'b10000;
+            cal_active      <= 1'b1;
+            cal_started_low <= 1'b0;
+            recal_used      <= 1'b1;
+          end else if (cal_active && sar_bit == 5'b10000) begin
+            cal_started_low <= !vs_cal;
+          end
+        end
+
+        // One decision a flip, at the end of its first step, where the
+        // inductor current started from zero. res high is current still
+        // flowing forward: the step was early and the code must come down.
+        STEP1: begin
+          state <= STEPZ;
+          if (cal_active && !code_force) begin
+            sar_code <= (res ? (sar_code & ~sar_bit) : sar_code) | (sar_bit >> 1);
+            sar_bit  <= sar_bit >> 1;
+            if (sar_bit == 5'b00001) cal_active <= 1'b0;
+          end
+        end
+
+        STEPZ: state <= STEP3;
+
+        STEP3: begin
+          state       <= BLANK;
+          blank_count <= '0;
+        end
+
+        BLANK: begin
+          if (blank_count == 6'(BLANK_TICKS - 1)) begin
+            state <= IDLE;
+            ack_p <= toggle_p;
+            ack_n <= toggle_n;
+          end
+          blank_count <= blank_count + 6'd1;
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+  // ---------------------------------------------------------------- code and half-unit cell
+  // The half-unit cell is off while searching so that the search settles
+  // on the nearest code rather than the next longer one.
+  assign code     = code_force ? code_in : sar_code;
+  assign half     = code_force || !cal_active;
+  assign cal_done = !cal_active;
+
+  // ---------------------------------------------------------------- switch enables
+  // Config A aims VPN at +VB, B at -VB, Z at 0. A falling flip runs A, Z, B
+  // and a rising one B, Z, A. tick high is the dead time between steps.
+  logic cfg_a, cfg_b, cfg_z;
+
+  always_comb begin
+    cfg_a = 1'b0;
+    cfg_b = 1'b0;
+    cfg_z = 1'b0;
+    case (state)
+      STEP1:   if (falling) cfg_a = 1'b1; else cfg_b = 1'b1;
+      STEPZ:   cfg_z = 1'b1;
+      STEP3:   if (falling) cfg_b = 1'b1; else cfg_a = 1'b1;
+      default: ;
+    endcase
+  end
+
+  logic live;
+  assign live = rst_n && !tick;
+
+  assign en_sa1 = live && (cfg_a || cfg_z);
+  assign en_sa2 = live && cfg_b;
+  assign en_sb1 = live && (cfg_a || cfg_b);
+  assign en_sb2 = live && cfg_z;
+  assign en_sc1 = live && cfg_a;
+  assign en_sc2 = live && cfg_b;
+
+endmodule

@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# sfmeasure.tcl
+# Waveform measurements for the Scuttle-Flip benches
+# ------------------------------------------------------------------------------
+
+package provide sfmeasure 1.0
+
+namespace eval sfm {
+    namespace export read_table column flips flip_efficiency worst_efficiency \
+        charge mean_value crossings reverse_charge
+}
+
+# ---------------------------------------------------------------- table input
+# Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames:
+# one header line of names, then one row of numbers a time point. Time must
+# rise strictly; any short or non-numeric row is an error.
+proc sfm::read_table {path} {
+    if {![file readable $path]} {
+        error "sfm: no waveform file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+
+    set lines [split [string trim $text] "\n"]
+    if {[llength $lines] < 3} {
+        error "sfm: $path holds fewer than two time points"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set width [llength $names]
+    if {$width < 2} {
+        error "sfm: $path has no columns"
+    }
+
+    set rows {}
+    set previous {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [lrange $lines 1 end] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $width} {
+            error "sfm: $path: row of [llength $fields] fields, expected $width"
+        }
+        foreach field $fields {
+            if {![regexp $number $field]} {
+                error "sfm: $path: '$field' is not a number"
+            }
+        }
+        set time [lindex $fields 0]
+        if {$previous ne {} && $time <= $previous} {
+            error "sfm: $path: time does not rise at $time"
+        }
+        set previous $time
+        lappend rows $fields
+    }
+    return [dict create names $names rows $rows]
+}
+
+proc sfm::column {table name} {
+    set index [lsearch -exact [dict get $table names] $name]
+    if {$index < 0} {
+        error "sfm: no column $name"
+    }
+    set values {}
+    foreach row [dict get $table rows] {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# ---------------------------------------------------------------- flips
+# A flip is a run of switch activity (active above threshold) whose gaps are
+# shorter than max_gap, the dead time between steps. It must show exactly
+# `steps` separate steps and end inside the waveform, otherwise the waveform
+# is cut short or the sequence is wrong. Returns one dict a flip.
+proc sfm::flips {time vpn active threshold max_gap {steps 3}} {
+    if {[llength $time] != [llength $vpn] || [llength $time] != [llength $active]} {
+        error "sfm: columns of unequal length"
+    }
+    set result {}
+    set inside 0
+    set count [llength $time]
+    set flip {}
+    for {set i 0} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        set on [expr {[lindex $active $i] > $threshold}]
+        if {$on && !$inside} {
+            if {$flip ne {} && $t - [dict get $flip end] < $max_gap} {
+                dict incr flip steps
+            } else {
+                if {$flip ne {}} {
+                    lappend result [sfm::close_flip $flip $steps]
+                }
+                set before [lindex $vpn [expr {max($i - 1, 0)}]]
+                set flip [dict create start $t before $before steps 1]
+            }
+            set inside 1
+        } elseif {!$on && $inside} {
+            dict set flip end $t
+            dict set flip after [lindex $vpn $i]
+            set inside 0
+        }
+    }
+    if {$inside} {
+        error "sfm: waveform ends inside a flip step"
+    }
+    if {$flip ne {}} {
+        lappend result [sfm::close_flip $flip $steps]
+    }
+    return $result
+}
+
+proc sfm::close_flip {flip steps} {
+    if {[dict get $flip steps] != $steps} {
+        error "sfm: flip at [dict get $flip start] s has [dict get $flip steps] steps, expected $steps"
+    }
+    return $flip
+}
+
+# |V after| / |V before| in percent
+proc sfm::flip_efficiency {flip} {
+    set before [dict get $flip before]
+    if {$before == 0.0} {
+        error "sfm: flip at [dict get $flip start] s starts from 0 V"
+    }
+    return [expr {100.0 * abs([dict get $flip after]) / abs($before)}]
+}
+
+proc sfm::worst_efficiency {flips} {
+    if {[llength $flips] == 0} {
+        error "sfm: no flip in the waveform"
+    }
+    set worst {}
+    foreach flip $flips {
+        set value [sfm::flip_efficiency $flip]
+        if {$worst eq {} || $value < $worst} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+
+# ---------------------------------------------------------------- integrals
+# Trapezoidal charge of a current between t0 and t1, split by sign:
+# returns {positive negative}, both as magnitudes.
+proc sfm::charge {time current t0 t1} {
+    sfm::check_window $time $t0 $t1
+    set positive 0.0
+    set negative 0.0
+    set count [llength $time]
+    for {set i 1} {$i < $count} {incr i} {
+        set ta [lindex $time [expr {$i - 1}]]
+        set tb [lindex $time $i]
+        if {$tb <= $t0 || $ta >= $t1} {
+            continue
+        }
+        set ia [lindex $current [expr {$i - 1}]]
+        set ib [lindex $current $i]
+        # clip the segment to the window
+        set lo [expr {max($ta, $t0)}]
+        set hi [expr {min($tb, $t1)}]
+        set slope [expr {($ib - $ia) / ($tb - $ta)}]
+        set ilo [expr {$ia + $slope * ($lo - $ta)}]
+        set ihi [expr {$ia + $slope * ($hi - $ta)}]
+        # split at a sign change so that each part is counted on its side
+        if {($ilo > 0) != ($ihi > 0) && $ilo != $ihi} {
+            set tz [expr {$lo - $ilo / $slope}]
+            set parts [list [list $lo $ilo $tz 0.0] [list $tz 0.0 $hi $ihi]]
+        } else {
+            set parts [list [list $lo $ilo $hi $ihi]]
+        }
+        foreach part $parts {
+            lassign $part pa va pb vb
+            set area [expr {0.5 * ($va + $vb) * ($pb - $pa)}]
+            if {$area >= 0} {
+                set positive [expr {$positive + $area}]
+            } else {
+                set negative [expr {$negative - $area}]
+            }
+        }
+    }
+    return [list $positive $negative]
+}
+
+proc sfm::mean_value {time values t0 t1} {
+    lassign [sfm::charge $time $values $t0 $t1] positive negative
+    return [expr {($positive - $negative) / ($t1 - $t0)}]
+}
+
+proc sfm::check_window {time t0 t1} {
+    if {$t1 <= $t0} {
+        error "sfm: empty window $t0 to $t1"
+    }
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        error "sfm: window $t0 to $t1 lies outside the waveform"
+    }
+}
+
+# ---------------------------------------------------------------- crossings
+# Sign changes of a signal between t0 and t1.
+proc sfm::crossings {time values t0 t1} {
+    sfm::check_window $time $t0 $t1
+    set count 0
+    set sign 0
+    foreach t $time v $values {
+        if {$t < $t0 || $t > $t1 || $v == 0.0} {
+            continue
+        }
+        set now [expr {$v > 0 ? 1 : -1}]
+        if {$sign != 0 && $now != $sign} {
+            incr count
+        }
+        set sign $now
+    }
+    return $count
+}
+
+# ---------------------------------------------------------------- reverse charge
+# Charge that flows back out of CS in one half-cycle, over the charge that
+# the half-cycle delivered. The reverse window opens where the current into
+# CS first turns negative after its peak, which may be well before the
+# rectifier turns off, and closes at the end of the flip.
+proc sfm::reverse_charge {time current t_begin t_flip_end} {
+    sfm::check_window $time $t_begin $t_flip_end
+    set peak {}
+    set t_peak {}
+    foreach t $time i $current {
+        if {$t < $t_begin || $t > $t_flip_end} {
+            continue
+        }
+        if {$peak eq {} || $i > $peak} {
+            set peak $i
+            set t_peak $t
+        }
+    }
+    if {$peak eq {} || $peak <= 0} {
+        error "sfm: no forward current between $t_begin and $t_flip_end"
+    }
+    set t_reverse {}
+    foreach t $time i $current {
+        if {$t > $t_peak && $t <= $t_flip_end && $i <= 0} {
+            set t_reverse $t
+            break
+        }
+    }
+    if {$t_reverse eq {}} {
+        error "sfm: the current never turns back before $t_flip_end"
+    }
+    set delivered [lindex [sfm::charge $time $current $t_begin $t_reverse] 0]
+    set reverse [lindex [sfm::charge $time $current $t_reverse $t_flip_end] 1]
+    return [dict create delivered $delivered reverse $reverse t_reverse $t_reverse \
+        ratio_pct [expr {100.0 * $reverse / $delivered}]]
+}

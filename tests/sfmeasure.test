@@ -1,0 +1,160 @@
+# ------------------------------------------------------------------------------
+# sfmeasure.test
+# tcltest cases of the waveform measurements
+# ------------------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl sfmeasure.tcl]
+set cases [file join $here cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc load_flips {name} {
+    set table [sfm::read_table [file join $::cases $name]]
+    sfm::flips [sfm::column $table time] [sfm::column $table vpn] \
+        [sfm::column $table active] 0.9 1e-6
+}
+
+# A synthetic flip as lists: VPN steps from before to after in three steps.
+proc synthetic_flip {t0 before after} {
+    set mid1 [expr {$before + ($after - $before) / 3.0}]
+    set mid2 [expr {$before + 2.0 * ($after - $before) / 3.0}]
+    set time {}
+    set vpn {}
+    set active {}
+    foreach {dt v a} [list 0 $before 0  1e-6 $before 1.8  4e-6 $mid1 1.8  4.1e-6 $mid1 0 \
+                          4.2e-6 $mid1 1.8  8e-6 $mid2 1.8  8.1e-6 $mid2 0  8.2e-6 $mid2 1.8 \
+                          12e-6 $after 1.8  12.1e-6 $after 0  20e-6 $after 0] {
+        lappend time [expr {$t0 + $dt}]
+        lappend vpn $v
+        lappend active $a
+    }
+    list $time $vpn $active
+}
+
+# ---------------------------------------------------------------- flip efficiency
+test flip-known-ratio {a flip from 4.0 V to -2.88 V is 72 percent} -body {
+    set flips [load_flips flip_known.dat]
+    list [llength $flips] [near [sfm::flip_efficiency [lindex $flips 0]] 72.0 1e-9]
+} -result {1 1}
+
+test flip-before-after-swapped {swapped before and after give the inverse ratio} -body {
+    lassign [synthetic_flip 0 -2.88 4.0] time vpn active
+    set flip [lindex [sfm::flips $time $vpn $active 0.9 1e-6] 0]
+    near [sfm::flip_efficiency $flip] [expr {100.0 * 4.0 / 2.88}] 1e-9
+} -result 1
+
+test flip-sign-ignored {a rising flip is measured by magnitude} -body {
+    lassign [synthetic_flip 0 -4.0 2.6] time vpn active
+    set flip [lindex [sfm::flips $time $vpn $active 0.9 1e-6] 0]
+    near [sfm::flip_efficiency $flip] 65.0 1e-9
+} -result 1
+
+test flip-worst-first {the worst of two flips, worse one first} -body {
+    lassign [synthetic_flip 0 4.0 -2.6] t1 v1 a1
+    lassign [synthetic_flip 1e-3 -4.0 2.88] t2 v2 a2
+    set flips [sfm::flips [concat $t1 $t2] [concat $v1 $v2] [concat $a1 $a2] 0.9 1e-6]
+    list [llength $flips] [near [sfm::worst_efficiency $flips] 65.0 1e-9]
+} -result {2 1}
+
+test flip-worst-last {the worst of two flips, worse one last} -body {
+    lassign [synthetic_flip 0 4.0 -2.88] t1 v1 a1
+    lassign [synthetic_flip 1e-3 -4.0 2.6] t2 v2 a2
+    set flips [sfm::flips [concat $t1 $t2] [concat $v1 $v2] [concat $a1 $a2] 0.9 1e-6]
+    near [sfm::worst_efficiency $flips] 65.0 1e-9
+} -result 1
+
+test flip-truncated {a waveform cut inside a step fails} -body {
+    load_flips flip_truncated.dat
+} -returnCodes error -match glob -result {*ends inside a flip step*}
+
+test flip-garbled {a non-numeric field fails} -body {
+    load_flips flip_garbled.dat
+} -returnCodes error -match glob -result {*is not a number*}
+
+test flip-two-steps {a flip with two steps is not a triple flip} -body {
+    load_flips flip_two_steps.dat
+} -returnCodes error -match glob -result {*has 2 steps, expected 3*}
+
+test flip-missing-file {a missing waveform fails} -body {
+    sfm::read_table [file join $cases no_such_run.dat]
+} -returnCodes error -match glob -result {*no waveform file*}
+
+test flip-none {no flip at all fails where a worst is asked for} -body {
+    sfm::worst_efficiency {}
+} -returnCodes error -match glob -result {*no flip*}
+
+# ---------------------------------------------------------------- integrals
+proc sine_wave {amplitude frequency t_end points} {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= $points} {incr k} {
+        set t [expr {$t_end * $k / double($points)}]
+        lappend time $t
+        lappend values [expr {$amplitude * sin(2.0 * acos(-1) * $frequency * $t)}]
+    }
+    list $time $values
+}
+
+test charge-half-sine {a 40 uA, 50 Hz half-sine carries 2 Ip / omega} -body {
+    lassign [sine_wave 40e-6 50 0.02 4000] time current
+    lassign [sfm::charge $time $current 0 0.02] positive negative
+    set expected [expr {2.0 * 40e-6 / (2.0 * acos(-1) * 50)}]
+    list [near $positive $expected 1e-10] [near $negative $expected 1e-10]
+} -result {1 1}
+
+test charge-window-clipped {a window that starts between samples is clipped} -body {
+    set time {0 1 2}
+    set current {1 1 1}
+    lindex [sfm::charge $time $current 0.25 1.75] 0
+} -result 1.5
+
+test charge-outside {a window past the waveform fails} -body {
+    sfm::charge {0 1 2} {1 1 1} 0 3
+} -returnCodes error -match glob -result {*outside the waveform*}
+
+test mean-power {mean of a constant 4 V times 10 uA is 40 uW} -body {
+    set time {0 0.01 0.02}
+    set power {40e-6 40e-6 40e-6}
+    near [sfm::mean_value $time $power 0 0.02] 40e-6 1e-12
+} -result 1
+
+test crossings-count {a sine over 2.5 periods crosses zero 4 times inside} -body {
+    lassign [sine_wave 1.0 50 0.05 5001] time values
+    sfm::crossings $time $values 0.001 0.049
+} -result 4
+
+# ---------------------------------------------------------------- reverse charge
+# A half-sine of 40 uA whose rectifier turns off 1 ms after the current zero:
+# the reverse part is Ip/omega (1 - cos(omega 1 ms)), counted from the zero,
+# not from the turn-off.
+test reverse-late-turn-off {current that reverses before turn-off is counted} -body {
+    set omega [expr {2.0 * acos(-1) * 50}]
+    set time {}
+    set current {}
+    for {set k 0} {$k <= 11000} {incr k} {
+        set t [expr {$k * 1e-6}]
+        lappend time $t
+        lappend current [expr {$t <= 0.011 ? 40e-6 * sin($omega * $t) : 0.0}]
+    }
+    # turn-off: the current stops within 1 ns
+    lappend time 0.011000001 0.0115
+    lappend current 0.0 0.0
+    set result [sfm::reverse_charge $time $current 0 0.0115]
+    set expected_reverse [expr {40e-6 / $omega * (1.0 - cos($omega * 1e-3))}]
+    set expected_delivered [expr {2.0 * 40e-6 / $omega}]
+    list [near [dict get $result reverse] $expected_reverse 2e-12] \
+         [near [dict get $result delivered] $expected_delivered 2e-12] \
+         [near [dict get $result ratio_pct] [expr {100.0 * $expected_reverse / $expected_delivered}] 1e-3]
+} -result {1 1 1}
+
+test reverse-none {current that never reverses fails} -body {
+    sfm::reverse_charge {0 1 2} {0 1 0.5} 0 2
+} -returnCodes error -match glob -result {*never turns back*}
+
+cleanupTests

@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test test-tcl test-logic clean
+.PHONY: all netlists cosim test test-tcl test-logic typical signoff clean
 
 all: netlists cosim
 
@@ -23,6 +23,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# sf_ref is drawn around a sub-sheet so that its loop can be opened in a bench
+$(BUILD)/xschem/sf_ref.spice: xschem/sf_ref_core.sch xschem/sf_ref_core.sym
 
 clean:
 	rm -rf $(BUILD)
@@ -39,3 +42,24 @@ $(COSIM): rtl/sf_ctrl_shell.v rtl/sf_ctrl.sv
 	  ngspice vlnggen -- --top-module sf_ctrl_shell \
 	  $(abspath rtl/sf_ctrl_shell.v) $(abspath rtl/sf_ctrl.sv) > vlnggen.log 2>&1
 	@test -s $@ || { cat $(@D)/vlnggen.log; exit 1; }
+
+# ---------------------------------------------------------------- tests
+test: test-tcl test-logic
+
+test-tcl:
+	tclsh tests/all.tcl
+
+test-logic: $(BUILD)/logic/sf_ctrl_tb.vvp
+	vvp -n $< | tee $(BUILD)/logic/sf_ctrl_tb.log
+	@grep -q '^logic_failures = 0$$' $(BUILD)/logic/sf_ctrl_tb.log
+
+$(BUILD)/logic/sf_ctrl_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------- interface runs
+typical: all
+	signoff sim signoff/scuttle_flip.toml harvest --corner tt
+
+signoff: all
+	signoff run signoff/scuttle_flip.toml

@@ -82,6 +82,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     let high = (t_fall - t_first)*1e9
     echo first_period_c31_us = $&first
     echo tick_c31_ns = $&high
+    meas tran i_c31 avg i(vsup) from=t_fall to=t_rise
+    let run_high_c31_ua = -i_c31*1e6
+    echo current_run_high_c31_ua = $&run_high_c31_ua
   end
 end
 

@@ -4,7 +4,7 @@
 // -----------------------------------------------------------------------------
 
 module sf_ctrl #(
-  parameter int BLANK_TICKS = 40
+  parameter int BLANK_TICKS = 10
 ) (
   input  logic       rst_n,
   input  logic       tick,
@@ -19,6 +19,7 @@ module sf_ctrl #(
   output logic       half,
   output logic       cal_done,
   output logic [4:0] code,
+  output logic [4:0] timer_code,
   output logic       en_sa1,
   output logic       en_sa2,
   output logic       en_sb1,
@@ -143,6 +144,10 @@ module sf_ctrl #(
   assign code     = code_force ? code_in : sar_code;
   assign half     = code_force || !cal_active;
   assign cal_done = !cal_active;
+
+  // Blanking runs the timer at code 0, its longest period, so that ten
+  // periods give at least 100 us whatever the flip code.
+  assign timer_code = (state == BLANK) ? 5'd0 : code;
 
   // ---------------------------------------------------------------- switch enables
   // Config A aims VPN at +VB, B at -VB, Z at 0. A falling flip runs A, Z, B

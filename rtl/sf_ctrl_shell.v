@@ -8,7 +8,7 @@
 // most significant bit.
 module sf_ctrl_shell (
   input  wire [12:0] din,
-  output wire [13:0] dout
+  output wire [18:0] dout
 );
 
   sf_ctrl u_ctrl (
@@ -21,10 +21,11 @@ module sf_ctrl_shell (
     .vs_high    (din[6]),
     .code_force (din[5]),
     .code_in    (din[4:0]),
-    .run        (dout[13]),
-    .half       (dout[12]),
-    .cal_done   (dout[11]),
-    .code       (dout[10:6]),
+    .run        (dout[18]),
+    .half       (dout[17]),
+    .cal_done   (dout[16]),
+    .code       (dout[15:11]),
+    .timer_code (dout[10:6]),
     .en_sa1     (dout[5]),
     .en_sa2     (dout[4]),
     .en_sb1     (dout[3]),

@@ -304,7 +304,7 @@ T {soaks kickback from the input pair} 1180 938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 900 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 870 0 1 {name=l133 lab=ct}
 C {devices/lab_pin.sym} 1500 930 0 1 {name=l134 lab=vdd18}
-T {CT 1.6 pF, code 0 near 18.5 us} 1440 938 0 0 0.2 0.2 {}
+T {CT near 1.9 pF: code 0 at 18.3 us} 1440 938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 900 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

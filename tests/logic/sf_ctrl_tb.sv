@@ -18,6 +18,7 @@ module sf_ctrl_tb;
   logic [4:0] code_in = 5'd0;
   logic       run, half, cal_done;
   logic [4:0] code;
+  logic [4:0] timer_code;
   logic       en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2;
 
   sf_ctrl dut (.*);
@@ -173,13 +174,17 @@ module sf_ctrl_tb;
     edge_p();
     check("run rises on off_p", run === 1'b1);
     flip_start = $realtime;
-    wait (en_sb2 === 1'b1);
+    check("timer runs the flip code", timer_code == code);
+    wait (en_sa2 === 1'b1);
+    wait (en_sa2 === 1'b0);
+    #(2.0 * PERIOD_NS);
+    check("blanking at code 0", timer_code == 5'd0 && code == 5'd12);
     wait (run === 1'b0);
     blank_ns = $realtime - flip_start;
     check($sformatf("sequence A Z B, got %s", sequence_text()),
           seen.size() == 3 && seen[0] == CFG_A && seen[1] == CFG_Z && seen[2] == CFG_B);
-    check($sformatf("blanking of 40 periods, run lasted %0.0f ns", blank_ns),
-          blank_ns > 43.0 * PERIOD_NS && blank_ns < 45.0 * PERIOD_NS);
+    check($sformatf("wait, three steps and ten blanking periods, run lasted %0.0f ns", blank_ns),
+          blank_ns > 13.0 * PERIOD_NS && blank_ns < 15.0 * PERIOD_NS);
     check("forced code out", code == 5'd12 && half === 1'b1);
     close_case("falling_flip");
 
@@ -196,7 +201,8 @@ module sf_ctrl_tb;
     edge_p();
     wait (en_sa2 === 1'b1);
     wait (en_sa2 === 1'b0);
-    #(10.0 * PERIOD_NS);
+    #(3.0 * PERIOD_NS);
+    check("edge lands inside blanking", run === 1'b1);
     edge_n();
     wait_idle();
     #(20.0 * PERIOD_NS);

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# sfbench.tcl
+# Deck writing and ngspice runs for command benches
+# ------------------------------------------------------------------------------
+
+package provide sfbench 1.0
+
+namespace eval sfb {
+    variable root [pwd]
+    variable jobs_max 4
+}
+
+# ---------------------------------------------------------------- environment
+proc sfb::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "sfb: $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+proc sfb::run_dir {} {
+    set dir [sfb::env SIGNOFF_DIR]
+    file mkdir $dir
+    return $dir
+}
+
+# ---------------------------------------------------------------- deck text
+# The hand-written levels refer to the project as $ROOT, which signoff fills
+# in for its own decks; a command bench writes the text in place itself.
+proc sfb::inline {path} {
+    variable root
+    set handle [open [file join $root $path] r]
+    set text [read $handle]
+    close $handle
+    set out {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^\.include\s+\$ROOT/(\S+)} $line -> sub]} {
+            append out [sfb::inline $sub] "\n"
+        } else {
+            append out [string map [list {$ROOT} $root] $line] "\n"
+        }
+    }
+    return $out
+}
+
+# Header of every deck: the corner's models and cells from signoff, the kit
+# cells of the logic shell, then the top level.
+proc sfb::preamble {title} {
+    set text "* $title\n"
+    append text ".include [sfb::env SIGNOFF_HEADER]\n"
+    append text ".include [sfb::env SIGNOFF_NETLIST]\n"
+    append text [sfb::inline spice/sf_top.spice]
+    append text [sfb::inline benches/board.spice]
+    return $text
+}
+
+proc sfb::write_deck {name text} {
+    set path [file join [sfb::run_dir] $name.sp]
+    set handle [open $path w]
+    puts $handle $text
+    puts $handle ".end"
+    close $handle
+    return $path
+}
+
+# ---------------------------------------------------------------- runs
+# Runs decks as parallel ngspice jobs, at most jobs_max at once, and fails on
+# any simulator error or missing output.
+proc sfb::run {names} {
+    variable jobs_max
+    set dir [sfb::run_dir]
+    set pending $names
+    set running {}
+    set failed {}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $pending] && [llength $running] < $jobs_max} {
+            set name [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set command [list ngspice -b [file join $dir $name.sp] \
+                -o [file join $dir $name.log]]
+            set pipe [open "| $command 2>@1" r]
+            fconfigure $pipe -blocking 1
+            dict set running $pipe $name
+        }
+        set pipe [lindex [dict keys $running] 0]
+        set name [dict get $running $pipe]
+        read $pipe
+        if {[catch {close $pipe} message]} {
+            lappend failed "$name: $message"
+        }
+        dict unset running $pipe
+        sfb::check_log $name failed
+    }
+    if {[llength $failed]} {
+        error "sfb: failed runs:\n[join $failed \n]"
+    }
+}
+
+proc sfb::check_log {name failed_var} {
+    upvar $failed_var failed
+    set log [file join [sfb::run_dir] $name.log]
+    if {![file readable $log]} {
+        lappend failed "$name: no log"
+        return
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{Error:} {doAnalyses: TRAN:  Timestep too small} {simulation(s) aborted} {failed!}} {
+        if {[string first $pattern $text] >= 0} {
+            lappend failed "$name: '$pattern' in $log"
+        }
+    }
+}
+
+proc sfb::table {name} {
+    sfm::read_table [file join [sfb::run_dir] $name.dat]
+}
+
+proc sfb::print {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}

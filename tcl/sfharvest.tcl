@@ -1,0 +1,178 @@
+# ------------------------------------------------------------------------------
+# sfharvest.tcl
+# Whole-interface flip runs shared by harvest and sweeps
+# ------------------------------------------------------------------------------
+
+package provide sfharvest 1.0
+
+namespace eval sfh {
+    # transducer and board
+    variable ip_amp      40e-6
+    variable frequency   50.0
+    variable cp          32e-9
+    variable rp          1e6
+    variable cb          1e-6
+    variable cs          1e-6
+    variable r_hold      10.0
+    # bench set-up timing
+    variable ramp        50e-6
+    variable release     200e-6
+    # the first turn-off of a run, with VPN starting at 0 V
+    variable first_flip  9.7e-3
+}
+
+# ---------------------------------------------------------------- board
+# Self-resonance of the board inductors, from typical shielded SMD parts
+proc sfh::srf {inductance} {
+    if {$inductance < 40e-6} {
+        return 15e6
+    } elseif {$inductance < 100e-6} {
+        return 12e6
+    }
+    return 3.5e6
+}
+
+# A cold run starts the transducer's positive half at t = 0, so the first
+# turn-off arms a falling flip near 10 ms and the next ones follow every
+# 10 ms. CB is held at vb_start by a bench switch until VS is up, because a
+# CB charged before VS exists would discharge through the switch wells.
+# A restart (restart = {vpn phase}) begins with VS up, VPN and CB set by
+# .ic, and the source at the given phase in degrees.
+proc sfh::board {inductance resistance vb_start code {restart {}}} {
+    variable ip_amp
+    variable frequency
+    variable cp
+    variable rp
+    variable cb
+    variable cs
+    variable r_hold
+    variable ramp
+    variable release
+    set vs [sfb::env SIGNOFF_VDD]
+    set phase 0
+    if {$restart ne {}} {
+        lassign $restart vpn phase
+    }
+
+    set text "\n* ---------------------------------------------------------------- board\n"
+    if {$restart eq {}} {
+        append text "vhold     vsrc  0      pwl(0 0 $ramp $vs)\n"
+    } else {
+        append text "vhold     vsrc  0      $vs\n"
+    }
+    append text "rhold     vsrc  vs     $r_hold\n"
+    append text "cs        vs    0      $cs\n"
+    append text "vitr      pz_n  itr_n  0\n"
+    append text "ipz       itr_n pz_p   sin(0 $ip_amp $frequency 0 0 $phase)\n"
+    append text "cp        pz_p  pz_n   $cp\n"
+    append text "rp        pz_p  pz_n   $rp\n"
+    append text "xl1       lx_a  lx_b   board_inductor l=$inductance r=$resistance srf=[sfh::srf $inductance]\n"
+    append text "cb        cb_p  cb_n   $cb\n"
+
+    if {$restart eq {}} {
+        append text "\n* ---------------------------------------------------------------- CB precharge\n"
+        append text "vpre      pre_p 0      $vb_start\n"
+        append text "vpre_ctl  pre_c 0      pwl(0 1 $release 1 [expr {$release + 1e-6}] 0)\n"
+        append text "spre_p    cb_p  pre_p  pre_c 0 sw_pre\n"
+        append text "spre_n    cb_n  0      pre_c 0 sw_pre\n"
+        append text ".model sw_pre sw vt=0.5 vh=0.1 ron=1 roff=1e12\n"
+    } else {
+        set pz_p [expr {$vpn > 0 ? $vpn : 0.0}]
+        set pz_n [expr {$vpn > 0 ? 0.0 : -$vpn}]
+        append text "\n.ic v(pz_p)=$pz_p v(pz_n)=$pz_n v(cb_p)=$vb_start v(cb_n)=0\n"
+    }
+
+    # code pins through 10 kohm with real edges
+    append text "\n* ---------------------------------------------------------------- code pins\n"
+    if {$code eq ""} {
+        set force 0
+        set code 0
+    } else {
+        set force 1.8
+    }
+    append text "vforce    force_s 0    pwl(0 0 $ramp $force)\n"
+    append text "rforce    force_s force 10k\n"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? 1.8 : 0}]
+        append text "vci$bit      ci${bit}_s 0     pwl(0 0 $ramp $level)\n"
+        append text "rci$bit      ci${bit}_s ci$bit 10k\n"
+    }
+
+    append text "\nxtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0\n"
+    append text "+ co4 co3 co2 co1 co0 done vdd18 sf_top\n"
+    return $text
+}
+
+# Eight copies of the transducer, each on a bridge of four diode-connected
+# 5 V NMOS (W/L 100/0.5, bulk on the substrate), held at its own voltage.
+proc sfh::bridges {voltages} {
+    variable ip_amp
+    variable frequency
+    variable cp
+    variable rp
+    variable r_hold
+    set geometry "L=0.5 W=100 nf=4 ad=14.5 as=21.75 pd=101.16 ps=151.74 nrd=0.0029 nrs=0.0029"
+    set text "\n* ---------------------------------------------------------------- reference bridges\n"
+    set k 0
+    foreach volts $voltages {
+        append text "ibr$k   bn$k bp$k sin(0 $ip_amp $frequency 0 0 0)\n"
+        append text "cbr$k   bp$k bn$k $cp\n"
+        append text "rbr$k   bp$k bn$k $rp\n"
+        append text "xbr${k}a bp$k bp$k bo$k 0 sky130_fd_pr__nfet_g5v0d10v5 $geometry\n"
+        append text "xbr${k}b bn$k bn$k bo$k 0 sky130_fd_pr__nfet_g5v0d10v5 $geometry\n"
+        append text "xbr${k}c 0 0 bp$k 0 sky130_fd_pr__nfet_g5v0d10v5 $geometry\n"
+        append text "xbr${k}d 0 0 bn$k 0 sky130_fd_pr__nfet_g5v0d10v5 $geometry\n"
+        append text "rbo$k   bo$k bs$k $r_hold\n"
+        append text "vbo$k   bs$k 0 $volts\n"
+        incr k
+    }
+    return $text
+}
+
+# ---------------------------------------------------------------- analysis
+proc sfh::control {name stop vectors} {
+    set text "\n.option method=gear\n.control\nset num_threads=1\n"
+    append text "tran 10n $stop 0 5u\n"
+    append text "let vpn = v(pz_p) - v(pz_n)\n"
+    append text "let vb = v(cb_p) - v(cb_n)\n"
+    append text "let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)\n"
+    append text "let code = (v(co4) gt 0.9)*16 + (v(co3) gt 0.9)*8 + (v(co2) gt 0.9)*4"
+    append text " + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)\n"
+    append text "let p_hold = v(vsrc) * i(vhold)\n"
+    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "wrdata [file join [sfb::run_dir] $name.dat] vpn vb active code p_hold $vectors\n"
+    append text ".endc\n"
+    return $text
+}
+
+# ---------------------------------------------------------------- measurements
+proc sfh::flips_of {table} {
+    sfm::flips [sfm::column $table time] [sfm::column $table vpn] \
+        [sfm::column $table active] 0.9 1e-6
+}
+
+proc sfh::value_at {table name t} {
+    set previous {}
+    foreach time [sfm::column $table time] value [sfm::column $table $name] {
+        if {$time >= $t} {
+            return [expr {$previous eq {} ? $value : $previous}]
+        }
+        set previous $value
+    }
+    error "sfh: $name has no value at $t s"
+}
+
+# CB's change across one flip
+proc sfh::drift {table flip} {
+    set before [sfh::value_at $table vb [dict get $flip start]]
+    set after [sfh::value_at $table vb [expr {[dict get $flip end] + 2e-6}]]
+    return [expr {$after - $before}]
+}
+
+# CB balance from two short runs: the drift is linear in VB.
+proc sfh::balance {vb1 drift1 vb2 drift2} {
+    if {$drift1 == $drift2} {
+        error "sfh: equal CB drift at $vb1 V and $vb2 V"
+    }
+    return [expr {$vb1 - $drift1 * ($vb2 - $vb1) / ($drift2 - $drift1)}]
+}

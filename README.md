@@ -1,0 +1,95 @@
+# Scuttle-Flip
+
+Scuttle-Flip is a self-powered piezoelectric energy-harvesting interface in SKY130. It is a
+synchronized triple bias-flip (S3BF) rectifier: when the active rectifier turns off at the
+transducer's current zero, an off-chip inductor and bias capacitor CB are switched across the
+transducer three times, at +VB, 0 and -VB, so that its 32 nF is flipped with a third of the
+inductor current that a single flip would need. The width of each step is set by a
+capacitor-charge timer whose 5-bit current code is found at start-up by a binary search, so the
+same die works with any board inductor from 33 to 500 uH. The interface wakes from an empty
+storage capacitor with no supply of its own.
+
+## 1. Block diagram
+
+```
+           pz_p ──┬──────────────┬──────────────┐
+   transducer     │  sf_rect      │  sf_matrix    │ lx_a ── L ── lx_b
+   Ip, CP, RP     │  2 x sf_cmp   │  6 switches,  │ cb_p ── CB ── cb_n
+           pz_n ──┴── sf_rectsw ──┴── drivers ────┘
+                          │ off_p/off_n  ▲ en[5:0]     │ switch drop (sense)
+                          ▼              │             ▼
+   vs ── CS, load     sf_ctrl (logic) ◄─ tick ─ sf_timer ◄─ code   sf_rescmp
+          │           sequencer + search ─ run ─►  CT + 5-bit DAC
+          ├─ sf_ref (beta multiplier, start-up) ── nA bias to the blocks
+          └─ sf_vreg (native follower, POR, VS flags) ── vdd18
+```
+
+The blocks are listed below. Leaf cells are xschem schematics in `xschem/`; the levels above
+them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
+
+| Block | Cells | Function |
+|---|---|---|
+| Active rectifier | sf_cmp, sf_rectsw, sf_rect | self-biased common-gate comparators, pass PMOS, cross-coupled low side |
+| Switch matrix | sf_matrix | six switches with 1.8 V to VS level shifters, POR hold-off, sense switches |
+| Flip timing | sf_timer, sf_rescmp | relaxation timer with a 5-bit current DAC; residual-current comparator |
+| Reference | sf_ref | weak-inversion beta multiplier with start-up |
+| Logic supply | sf_vreg | native NMOS follower, POR, vs_cal and vs_high flags |
+| Logic | sf_ctrl, sf_logic | sequencer and calibration, run in ngspice through d_cosim and Verilator |
+
+## 2. Ports
+
+The IP has the ports below. Digital ports are in the vdd18 domain.
+
+| Port | Kind | Description |
+|---|---|---|
+| vs, gnd | supply | storage node (CS and load) and ground; VS 2.0 to 5.0 V, cold start from 0 V |
+| pz_p, pz_n | analog | transducer terminals |
+| lx_a, lx_b | analog | flip inductor, both ends switched |
+| cb_p, cb_n | analog | bias capacitor, both ends switched |
+| code_force, code_in[4:0] | in | hold the flip code at code_in instead of calibrating |
+| code_out[4:0], cal_done | out | code in use; calibration finished |
+| vdd18 | out | logic rail, for probing only |
+
+## 3. Results
+
+The table below is the specification table of the last whole sign-off run. Every figure is
+simulated on the transistor netlists at the corner it names; none is typed in.
+
+<!-- results: begin -->
+<!-- results: end -->
+
+## 4. Use
+
+Two commands do all the set-up on a fresh machine of this project's kind.
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds the netlists and the logic library, then runs the whole interface at 47 uH and typical, and prints its figures |
+| `bash .ci/run` | installs what is missing, builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints the open items |
+
+The tests alone are `make test`: the tcltest suite of the measurement package and the Icarus
+test of the logic.
+
+## 5. Sign-off
+
+The project needs the `signoff` command, which judges what the project has built; the project
+writes no check of its own for what it checks. `signoff run signoff/scuttle_flip.toml` ends with
+one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the list of open items in `signoff/pending`, which CI prints. Each row there gives
+the best figure reached and what was tried.
+
+The locked limits in `signoff/scuttle_flip.limits.toml` are a copy of the specification's and are
+never edited here.
+
+## 6. CI time
+
+The budget is 30 minutes on 8 cores.
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| `.ci/run`, fresh clone | to be recorded | to be recorded |
+
+## 7. Documents
+
+- `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
+- `doc/failures.rst`: design failures met on the way, with their fixes.

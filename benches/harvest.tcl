@@ -48,21 +48,11 @@ sfb::print cal_code $final_code %d
 sfb::print cal_crossings $crossings %d
 
 # ---------------------------------------------------------------- CB balance
-set vb_low  [expr {0.55 * $vs}]
-set vb_high [expr {0.63 * $vs}]
-foreach {name vb} [list bal_low $vb_low bal_high $vb_high] {
-    sfb::write_deck $name "[sfb::preamble "harvest CB drift at $vb V"][sfh::board $inductance $resistance $vb $final_code][sfh::control $name 10.4e-3 {}]"
-}
-sfb::run {bal_low bal_high}
-foreach name {bal_low bal_high} {
-    set table [sfb::table $name]
-    set flips [sfh::flips_of $table]
-    if {[llength $flips] != 1} {
-        error "harvest: $name shows [llength $flips] flips, expected 1"
-    }
-    set drift($name) [sfh::drift $table [lindex $flips 0]]
-}
-set vb_balance [sfh::balance $vb_low $drift(bal_low) $vb_high $drift(bal_high)]
+# Two restarts from 1 ms before the last calibration flip, with CB at 0.55
+# and 0.63 of VS; the drift is linear in VB.
+set cal_flips [sfh::flips_of $table]
+set saved [sfh::saved_state $table [lindex $cal_flips end]]
+set vb_balance [dict get [sfh::balances harvest $inductance $resistance $saved $final_code] $final_code]
 sfb::print cb_balance_v $vb_balance
 sfb::print cb_balance_pct [expr {100.0 * $vb_balance / $vs}]
 

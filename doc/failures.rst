@@ -51,3 +51,59 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    about 160 us of lag. A strong pull-up with weak feedback in the Schmitt
    stage and a 3.3 kohm pass path, mostly poly, gave 1.8 uA and -11 us
    (rect, tt).
+
+3. Flip timing
+==============
+
+3.1 Timer widths doubled at some codes
+   Code 15 gave 9.74 us and code 24 gave 7.84 us, and the current with run
+   high read 42 uA (timer, tt). The dead-time reset came from a slow RC node
+   through plain inverters, so a runt pulse left the tick latch stuck near
+   0.86 V. A Schmitt trigger on the RC node fixed it (timer, tt).
+
+3.2 Timer threshold moved and the comparator chattered
+   The threshold moved by 15 to 50 mV around the trip (scratch run of the
+   timer). The comparator shared the DAC bias node and its large devices
+   kicked it. The comparator got its own bias diode and the threshold node a
+   10x10 um MIM.
+
+3.3 False tick just after run rose
+   A tick came about 0.23 us after run (scratch run of the timer). At start
+   both CT and the threshold sit at vdd18, and a second-stage sink weaker
+   than the tail read equal inputs as crossed. The sink was sized equal to
+   the tail.
+
+3.4 Timer idle current of 94 nA at ff_hot
+   Leakage of minimum-length logic PMOS (scratch run at ff_hot). The logic
+   PMOS are now pfet_01v8_hvt: 10.4 nA, 10 nA of it the reference input
+   (timer, ff_hot).
+
+3.5 Residual comparator fall delay of 300 to 780 ns
+   The internal high-impedance node swung from 0 to VS on a large
+   capacitance (rescmp, tt). Cascodes and clamps now hold its swing; the
+   first clamp follower drew 4 uA with en low until its gate was moved to en.
+
+3.6 Residual comparator slow at ss_cold
+   It drew 1 uA and took 200 to 330 ns (rescmp, ss_cold): the 1.8 V enable
+   gave its NMOS feeder switch too little drive at 0 C. A PMOS switch driven
+   from en shifted up to VS replaced it.
+
+3.7 Blanking shorter than 100 us at high codes
+   Forty timer periods at code 31 last 40 x 2.37 us = 95 us at tt and
+   76 us at ff_hot (timer widths, tt and ff_hot), below the 100 us that
+   keeps a wrong-side edge out. Blanking now runs the timer at code 0 for
+   ten periods, 183 us at tt and 149 us at ff_hot, whatever the flip code;
+   the logic test checks the code during blanking.
+
+4. Benches
+==========
+
+4.1 Switch nodes ringing after every flip
+   A restart run of 1.5 ms at 47 uH took 14,769 timepoints, 8,000 of them
+   after the flip (scratch restart run, tt). With every switch open, lx_a and
+   lx_b rang in antiphase at 27 MHz and 60 mV through 47 uH and about
+   0.7 pF with no loss, for tens of microseconds. A real inductor has a
+   self-resonance and losses: the board inductor model now carries a
+   self-capacitance for a resonance at 12 MHz (47 uH) and a loss resistance
+   for a Q of 5 there. The same run took 3,585 timepoints, and the flip's
+   end voltage moved by 0.2 %.

@@ -176,3 +176,59 @@ proc sfh::balance {vb1 drift1 vb2 drift2} {
     }
     return [expr {$vb1 - $drift1 * ($vb2 - $vb1) / ($drift2 - $drift1)}]
 }
+
+# ---------------------------------------------------------------- restarts
+# A restart begins 1 ms before a turn-off of a calibration run, from the VPN
+# and source phase saved there, with CB at vb and the code forced. It stops
+# once the flip's third step has ended: a wait and three steps take at most
+# four periods, and code 0 at the slow corner is about 25 us.
+proc sfh::saved_state {table flip} {
+    variable frequency
+    set t_save [expr {[dict get $flip start] - 1e-3}]
+    list [sfh::value_at $table vpn $t_save] [expr {fmod(360.0 * $frequency * $t_save, 360.0)}]
+}
+
+proc sfh::restart_deck {name inductance resistance saved code vb title} {
+    set width_bound [expr {25e-6 * 9.0 / (9.0 + 2.0 * $code)}]
+    set stop [expr {1e-3 + 50e-6 + 5.0 * $width_bound}]
+    set text [sfb::preamble $title]
+    append text [sfh::board $inductance $resistance $vb $code $saved]
+    append text [sfh::control $name $stop {}]
+    sfb::write_deck $name $text
+}
+
+proc sfh::single_flip {name} {
+    set table [sfb::table $name]
+    set flips [sfh::flips_of $table]
+    if {[llength $flips] != 1} {
+        error "sfh: $name shows [llength $flips] flips, expected 1"
+    }
+    list $table [lindex $flips 0]
+}
+
+# CB balance of each code from two restarts at 0.55 and 0.63 of VS
+proc sfh::balances {tag inductance resistance saved codes} {
+    set vs [sfb::env SIGNOFF_VDD]
+    set fractions {low 0.55 high 0.63}
+    set names {}
+    foreach code $codes {
+        foreach {side fraction} $fractions {
+            set name [format %s_bal_c%02d_%s $tag $code $side]
+            sfh::restart_deck $name $inductance $resistance $saved $code \
+                [expr {$fraction * $vs}] "$tag CB drift of code $code"
+            lappend names $name
+        }
+    }
+    sfb::run $names
+    set result {}
+    foreach code $codes {
+        set drift {}
+        foreach {side fraction} $fractions {
+            lassign [sfh::single_flip [format %s_bal_c%02d_%s $tag $code $side]] table flip
+            lappend drift [sfh::drift $table $flip]
+        }
+        dict set result $code [sfh::balance [expr {0.55 * $vs}] [lindex $drift 0] \
+            [expr {0.63 * $vs}] [lindex $drift 1]]
+    }
+    return $result
+}

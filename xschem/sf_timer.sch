@@ -548,8 +548,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1630 0 1 {name=l239 lab=rstb_s}
 C {devices/lab_pin.sym} 220 1570 0 1 {name=l240 lab=vdd18}
 C {devices/lab_pin.sym} 220 1600 0 1 {name=l241 lab=vdd18}
-C {devices/lab_pin.sym} 180 1600 0 0 {name=l242 lab=q}
-T {reset gate} 140 1638 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l242 lab=tick}
+T {reset from tick: CT holds until the latch has resolved} 140 1638 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 460 1600 0 0 {name=M49 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -566,7 +566,7 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 740 1570 0 1 {name=l247 lab=rstb}
 C {devices/lab_pin.sym} 740 1630 0 1 {name=l248 lab=gnd}
 C {devices/lab_pin.sym} 740 1600 0 1 {name=l249 lab=gnd}
-C {devices/lab_pin.sym} 700 1600 0 0 {name=l250 lab=q}
+C {devices/lab_pin.sym} 700 1600 0 0 {name=l250 lab=tick}
 T {reset gate} 660 1638 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1600 0 0 {name=M51 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test test-tcl test-logic typical signoff clean
+.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff clean
 
 all: netlists cosim
 
@@ -54,6 +54,14 @@ test-logic: $(BUILD)/logic/sf_ctrl_tb.vvp
 	@grep -q '^logic_failures = 0$$' $(BUILD)/logic/sf_ctrl_tb.log
 
 $(BUILD)/logic/sf_ctrl_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# reset test: prints unknown_outputs for the sign-off bench
+logic-reset: $(BUILD)/logic/sf_ctrl_reset_tb.vvp
+	@vvp -n $< | grep '^unknown_outputs = '
+
+$(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

@@ -44,7 +44,7 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 .option method=gear
 .control
 set num_threads=1
-tran 10n 55m 0 5u uic
+tran 10n 55m 0 20u uic
 let vpn = v(pz_p) - v(pz_n)
 let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)
 meas tran vs_max_v max v(vs)

@@ -95,6 +95,19 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ten periods, 183 us at tt and 149 us at ff_hot, whatever the flip code;
    the logic test checks the code during blanking.
 
+3.8 Timer stalled in a metastable latch during calibration
+   In the harvest calibration run at tt, the first decision changed the code
+   from 16 to 8, and the Z step then never ended: the transducer stayed
+   shorted through the inductor for the rest of the run and the search never
+   finished (harvest, tt; scratch rerun under signoff's start-up file with
+   the timer's inner nodes saved). CT had crossed its threshold by about
+   1 mV, the comparator gave a runt pulse, and the tick latch settled with
+   both sides near 0.76 V. Because CT was reset from the latch node itself,
+   the half-set latch pulled CT back to vdd18 and removed the very input
+   that would have resolved it. CT is now reset from the buffered tick, so
+   it stays below the threshold, and the comparator keeps setting the latch,
+   until the latch has resolved.
+
 4. Benches
 ==========
 
@@ -107,16 +120,3 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    self-capacitance for a resonance at 12 MHz (47 uH) and a loss resistance
    for a Q of 5 there. The same run took 3,585 timepoints, and the flip's
    end voltage moved by 0.2 %.
-
-4.2 Timer stalled in a metastable latch during calibration
-   In the harvest calibration run at tt, the first decision changed the code
-   from 16 to 8, and the Z step then never ended: the transducer stayed
-   shorted through the inductor for the rest of the run and the search never
-   finished (harvest, tt; scratch rerun under signoff's start-up file with
-   the timer's inner nodes saved). CT had crossed its threshold by about
-   1 mV, the comparator gave a runt pulse, and the tick latch settled with
-   both sides near 0.76 V. Because CT was reset from the latch node itself,
-   the half-set latch pulled CT back to vdd18 and removed the very input
-   that would have resolved it. CT is now reset from the buffered tick, so
-   it stays below the threshold, and the comparator keeps setting the latch,
-   until the latch has resolved.

@@ -132,7 +132,7 @@ proc sfh::bridges {voltages} {
 # ---------------------------------------------------------------- analysis
 proc sfh::control {name stop vectors} {
     set text "\n.option method=gear\n.control\nset num_threads=1\n"
-    append text "tran 10n $stop 0 5u\n"
+    append text "tran 10n $stop 0 20u\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"
     append text "let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)\n"

@@ -12,8 +12,9 @@ namespace eval sfm {
 
 # ---------------------------------------------------------------- table input
 # Reads an ngspice wrdata file written with wr_singlescale and wr_vecnames:
-# one header line of names, then one row of numbers a time point. Time must
-# rise strictly; any short or non-numeric row is an error.
+# one header line of names, then one row of numbers a time point. ngspice
+# writes a breakpoint twice, so time may repeat but never fall; any short or
+# non-numeric row is an error.
 proc sfm::read_table {path} {
     if {![file readable $path]} {
         error "sfm: no waveform file $path"
@@ -46,8 +47,8 @@ proc sfm::read_table {path} {
             }
         }
         set time [lindex $fields 0]
-        if {$previous ne {} && $time <= $previous} {
-            error "sfm: $path: time does not rise at $time"
+        if {$previous ne {} && $time < $previous} {
+            error "sfm: $path: time falls at $time"
         }
         set previous $time
         lappend rows $fields
@@ -150,7 +151,7 @@ proc sfm::charge {time current t0 t1} {
     for {set i 1} {$i < $count} {incr i} {
         set ta [lindex $time [expr {$i - 1}]]
         set tb [lindex $time $i]
-        if {$tb <= $t0 || $ta >= $t1} {
+        if {$tb <= $t0 || $ta >= $t1 || $tb == $ta} {
             continue
         }
         set ia [lindex $current [expr {$i - 1}]]

@@ -77,6 +77,15 @@ test flip-garbled {a non-numeric field fails} -body {
     load_flips flip_garbled.dat
 } -returnCodes error -match glob -result {*is not a number*}
 
+test flip-time-falls {rows out of time order fail} -body {
+    load_flips flip_time_falls.dat
+} -returnCodes error -match glob -result {*time falls at*}
+
+test flip-repeated-time {a repeated breakpoint time is read} -body {
+    set flips [load_flips flip_repeated_time.dat]
+    near [sfm::flip_efficiency [lindex $flips 0]] 72.0 1e-9
+} -result 1
+
 test flip-two-steps {a flip with two steps is not a triple flip} -body {
     load_flips flip_two_steps.dat
 } -returnCodes error -match glob -result {*has 2 steps, expected 3*}
@@ -113,6 +122,10 @@ test charge-window-clipped {a window that starts between samples is clipped} -bo
     set current {1 1 1}
     lindex [sfm::charge $time $current 0.25 1.75] 0
 } -result 1.5
+
+test charge-repeated-time {a repeated time point adds no charge} -body {
+    lindex [sfm::charge {0 1 1 2} {1 1 3 3} 0 2] 0
+} -result 4.0
 
 test charge-outside {a window past the waveform fails} -body {
     sfm::charge {0 1 2} {1 1 1} 0 3

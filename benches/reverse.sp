@@ -45,7 +45,7 @@ xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 set num_threads=1
 tran 10n 10.4m 0 20u
 let vpn = v(pz_p) - v(pz_n)
-let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)
+let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 let i_store = i(vrev)
 set wr_singlescale
 set wr_vecnames

@@ -7,7 +7,7 @@ source [file join [pwd] tcl sfmeasure.tcl]
 
 set table [sfm::read_table [file join $env(SIGNOFF_DIR) reverse.dat]]
 set time  [sfm::column $table time]
-set flips [sfm::flips $time [sfm::column $table vpn] [sfm::column $table active] 0.9 1e-6]
+set flips [sfm::flips $time [sfm::column $table vpn] [sfm::column $table active] 0.5 1e-6]
 if {[llength $flips] != 1} {
     error "reverse: [llength $flips] flips, expected the falling one"
 }

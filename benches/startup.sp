@@ -46,7 +46,7 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 set num_threads=1
 tran 10n 55m 0 20u uic
 let vpn = v(pz_p) - v(pz_n)
-let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)
+let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 meas tran vs_max_v max v(vs)
 set wr_singlescale
 set wr_vecnames

@@ -128,8 +128,8 @@ bench names are the benches of the sign-off configuration.
      - Serious
      - The search starts at the first flips whatever VS is, and runs once
        more if vs_cal rises later.
-     - logic test case recalibration; the 500 uH case at VS 2.5 V is listed
-       in the open items until its bench exists
+     - cal_low_vs (500 uH, VS held at 2.5 V, a row of the project's own
+       configuration); logic test case recalibration
    * - 15
      - With the half-unit cell on during the search, the search finds the
        largest code c with c + 0.5 at most the ideal value, an error of 0.5

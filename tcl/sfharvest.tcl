@@ -135,7 +135,7 @@ proc sfh::control {name stop vectors} {
     append text "tran 10n $stop 0 20u\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"
-    append text "let active = v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb2)\n"
+    append text "let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)\n"
     append text "let code = (v(co4) gt 0.9)*16 + (v(co3) gt 0.9)*8 + (v(co2) gt 0.9)*4"
     append text " + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)\n"
     append text "let p_hold = v(vsrc) * i(vhold)\n"
@@ -148,7 +148,7 @@ proc sfh::control {name stop vectors} {
 # ---------------------------------------------------------------- measurements
 proc sfh::flips_of {table} {
     sfm::flips [sfm::column $table time] [sfm::column $table vpn] \
-        [sfm::column $table active] 0.9 1e-6
+        [sfm::column $table active] 0.5 1e-6
 }
 
 proc sfh::value_at {table name t} {

@@ -36,7 +36,27 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 | Logic supply | sf_vreg | native NMOS follower, POR, vs_cal and vs_high flags |
 | Logic | sf_ctrl, sf_logic | sequencer and calibration, run in ngspice through d_cosim and Verilator |
 
-## 2. Ports
+## 2. Operation
+
+The active rectifier charges CS through two pass PMOS, each switched by a self-biased
+common-gate comparator that compares its transducer terminal with VS. The comparator turns the
+switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
+logic. The logic then runs the timer: the first period is a wait, and the next three are the
+steps A, Z and B of a falling flip (B, Z and A of a rising one), separated by the timer's tick,
+which keeps every switch open for 50 to 200 ns. Ten periods of blanking at the timer's longest
+code follow, during which both comparators are ignored.
+
+At start-up the logic searches the 5-bit code from 10000, one decision a flip at the end of the
+flip's first step, where the inductor current started from zero. The residual comparator reads
+the sign of the current through the grounded CB switch at that instant: current still flowing
+forward means the step was short and the code must come down. A half-unit timer cell is off
+during the search and on afterwards, so the search settles on the nearest code. The search runs
+whatever VS is and once more when VS rises past vs_cal. code_force holds the code at code_in.
+
+CB is never precharged: it settles by itself near 0.55 to 0.63 of VS, where a flip leaves its
+charge unchanged.
+
+## 3. Ports
 
 The IP has the ports below. Digital ports are in the vdd18 domain.
 
@@ -50,7 +70,7 @@ The IP has the ports below. Digital ports are in the vdd18 domain.
 | code_out[4:0], cal_done | out | code in use; calibration finished |
 | vdd18 | out | logic rail, for probing only |
 
-## 3. Results
+## 4. Results
 
 The table below is the specification table of the last whole sign-off run. Every figure is
 simulated on the transistor netlists at the corner it names; none is typed in.
@@ -58,7 +78,7 @@ simulated on the transistor netlists at the corner it names; none is typed in.
 <!-- results: begin -->
 <!-- results: end -->
 
-## 4. Use
+## 5. Use
 
 Two commands do all the set-up on a fresh machine of this project's kind.
 
@@ -70,7 +90,7 @@ Two commands do all the set-up on a fresh machine of this project's kind.
 The tests alone are `make test`: the tcltest suite of the measurement package and the Icarus
 test of the logic.
 
-## 5. Sign-off
+## 6. Sign-off
 
 The project needs the `signoff` command, which judges what the project has built; the project
 writes no check of its own for what it checks. `signoff run signoff/scuttle_flip.toml` ends with
@@ -81,7 +101,7 @@ the best figure reached and what was tried.
 The locked limits in `signoff/scuttle_flip.limits.toml` are a copy of the specification's and are
 never edited here.
 
-## 6. CI time
+## 7. CI time
 
 The budget is 30 minutes on 8 cores.
 
@@ -89,7 +109,7 @@ The budget is 30 minutes on 8 cores.
 |---|---|---|
 | `.ci/run`, fresh clone | to be recorded | to be recorded |
 
-## 7. Documents
+## 8. Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with their fixes.

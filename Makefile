@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff clean
+.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff check clean
 
 all: netlists cosim
 
@@ -69,5 +69,15 @@ $(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb
 typical: all
 	signoff sim signoff/scuttle_flip.toml harvest --corner tt
 
+# every configuration in signoff/; the verdict line of each is printed, and
+# the open items follow
 signoff: all
-	signoff run signoff/scuttle_flip.toml
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
+
+check: all test signoff

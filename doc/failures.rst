@@ -33,6 +33,16 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    narrow diodes over a 50 nA sink sit near their zero-TC point and trip at
    5.14 to 5.30 V (vreg, all three corners).
 
+1.4 vs_high asserted at VS 5.0 V under mismatch
+   In 2 of 10 mismatch samples at ff_hot the reverse bench saw no flip at
+   all (reverse, ff_hot, samples 3 and one other, whole sign-off run). A rerun
+   of sample 3 with the flags saved showed vs_high high throughout at VS
+   5.0 V, so every turn-off was refused. The detector trips at 5.14 V at
+   ff_hot without mismatch, and its spread with mismatch reaches below the
+   corner's supply. Not fixed yet: the detector needs a trip point held
+   above 5.05 V over mismatch (a larger stack or a trimmed reference) and
+   hysteresis. The reverse_charge row stays open.
+
 2. Rectifier
 ============
 

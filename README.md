@@ -85,10 +85,10 @@ Two commands do all the set-up on a fresh machine of this project's kind.
 | Command | What it does |
 |---|---|
 | `make typical` | builds the netlists and the logic library, then runs the whole interface at 47 uH and typical, and prints its figures |
-| `bash .ci/run` | installs what is missing, builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints the open items |
+| `make check` | builds everything from source, runs the tests, runs `signoff run` on every configuration in `signoff/`, and prints the open items |
 
-The tests alone are `make test`: the tcltest suite of the measurement package and the Icarus
-test of the logic.
+`bash .ci/run` installs what a fresh machine lacks and then runs `make check`. The tests alone
+are `make test`: the tcltest suite of the measurement package and the Icarus test of the logic.
 
 ## 6. Sign-off
 

@@ -48,10 +48,11 @@ sfb::print cal_code $final_code %d
 sfb::print cal_crossings $crossings %d
 
 # ---------------------------------------------------------------- CB balance
-# Two restarts from 1 ms before the last calibration flip, with CB at 0.55
-# and 0.63 of VS; the drift is linear in VB.
+# Restarts from 1 ms before the last two calibration flips, a rising and a
+# falling one, with CB at 0.55 and 0.63 of VS.
 set cal_flips [sfh::flips_of $table]
-set saved [sfh::saved_state $table [lindex $cal_flips end]]
+set saved [list [sfh::saved_state $table [lindex $cal_flips end-1]] \
+    [sfh::saved_state $table [lindex $cal_flips end]]]
 set vb_balance [dict get [sfh::balances harvest $inductance $resistance $saved $final_code] $final_code]
 sfb::print cb_balance_v $vb_balance
 sfb::print cb_balance_pct [expr {100.0 * $vb_balance / $vs}]
@@ -76,16 +77,14 @@ if {[llength $flips] != 3} {
     error "harvest: [llength $flips] flips in the measured run, expected 3"
 }
 
-set worst_drift 0.0
-foreach flip $flips {
-    set drift [sfh::drift $table $flip]
-    if {abs($drift) > abs($worst_drift)} {
-        set worst_drift $drift
-    }
-}
-sfb::print cb_drift_mv [expr {1e3 * $worst_drift}]
-if {abs($worst_drift) > 1e-3} {
-    error "harvest: CB drifts [format %.2f [expr {1e3 * $worst_drift}]] mV a flip from its balance"
+# CB's drift a flip over one full cycle, a falling and a rising flip; a
+# ripple between the two that cancels over the cycle is no drift.
+set vb_first [sfh::value_at $table vb [dict get [lindex $flips 0] start]]
+set vb_third [sfh::value_at $table vb [dict get [lindex $flips 2] start]]
+set drift [expr {($vb_third - $vb_first) / 2.0}]
+sfb::print cb_drift_mv [expr {1e3 * $drift}]
+if {abs($drift) > 1e-3} {
+    error "harvest: CB drifts [format %.2f [expr {1e3 * $drift}]] mV a flip from its balance"
 }
 sfb::print flip_eff_pct [sfm::worst_efficiency $flips]
 

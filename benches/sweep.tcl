@@ -31,9 +31,11 @@ if {[llength $cal_flips] < 5} {
 sfb::print cal_code $cal_code %d
 
 # ---------------------------------------------------------------- all codes at the calibrated balance
-# Every fixed-code run restarts 1 ms before the last calibration flip.
+# Every fixed-code run restarts 1 ms before the last calibration flip; the
+# balances also use the rising flip before it.
 set saved [sfh::saved_state $table [lindex $cal_flips end]]
-set vb_cal [dict get [sfh::balances sweep $inductance $resistance $saved $cal_code] $cal_code]
+set saved_pair [list [sfh::saved_state $table [lindex $cal_flips end-1]] $saved]
+set vb_cal [dict get [sfh::balances sweep $inductance $resistance $saved_pair $cal_code] $cal_code]
 sfb::print cb_balance_v $vb_cal
 
 set names {}
@@ -56,7 +58,7 @@ set best_codes {}
 foreach {code eff} [lrange $ranked 0 5] {
     lappend best_codes $code
 }
-set own_balance [sfh::balances best $inductance $resistance $saved $best_codes]
+set own_balance [sfh::balances best $inductance $resistance $saved_pair $best_codes]
 set names {}
 foreach code $best_codes {
     set name [format best_c%02d $code]

@@ -206,17 +206,24 @@ proc sfh::single_flip {name} {
     list $table [lindex $flips 0]
 }
 
-# CB balance of each code from two restarts at 0.55 and 0.63 of VS
-proc sfh::balances {tag inductance resistance saved codes} {
+# CB balance of each code. A falling and a rising flip can move CB by
+# different amounts, so each code restarts from both a falling and a rising
+# flip (one saved state each) with CB at 0.55 and at 0.63 of VS; the mean
+# drift of the pair is linear in VB, and the balance is its zero.
+proc sfh::balances {tag inductance resistance saved_states codes} {
     set vs [sfb::env SIGNOFF_VDD]
     set fractions {low 0.55 high 0.63}
     set names {}
     foreach code $codes {
-        foreach {side fraction} $fractions {
-            set name [format %s_bal_c%02d_%s $tag $code $side]
-            sfh::restart_deck $name $inductance $resistance $saved $code \
-                [expr {$fraction * $vs}] "$tag CB drift of code $code"
-            lappend names $name
+        set k 0
+        foreach saved $saved_states {
+            foreach {side fraction} $fractions {
+                set name [format %s_bal_c%02d_%s%d $tag $code $side $k]
+                sfh::restart_deck $name $inductance $resistance $saved $code \
+                    [expr {$fraction * $vs}] "$tag CB drift of code $code"
+                lappend names $name
+            }
+            incr k
         }
     }
     sfb::run $names
@@ -224,8 +231,12 @@ proc sfh::balances {tag inductance resistance saved codes} {
     foreach code $codes {
         set drift {}
         foreach {side fraction} $fractions {
-            lassign [sfh::single_flip [format %s_bal_c%02d_%s $tag $code $side]] table flip
-            lappend drift [sfh::drift $table $flip]
+            set sum 0.0
+            for {set k 0} {$k < [llength $saved_states]} {incr k} {
+                lassign [sfh::single_flip [format %s_bal_c%02d_%s%d $tag $code $side $k]] table flip
+                set sum [expr {$sum + [sfh::drift $table $flip]}]
+            }
+            lappend drift [expr {$sum / [llength $saved_states]}]
         }
         dict set result $code [sfh::balance [expr {0.55 * $vs}] [lindex $drift 0] \
             [expr {0.63 * $vs}] [lindex $drift 1]]

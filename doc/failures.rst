@@ -130,3 +130,53 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    self-capacitance for a resonance at 12 MHz (47 uH) and a loss resistance
    for a Q of 5 there. The same run took 3,585 timepoints, and the flip's
    end voltage moved by 0.2 %.
+
+4.2 A power-up glitch counted as a flip
+   Every whole-interface run failed its flip count: the enables' kit buffers
+   sit near 0.3 V each while vdd18 comes up, and their sum crossed the 0.9 V
+   threshold for 90 us (harvest, sweep33, sweep500, cal_low_vs at tt). The
+   matrix held every switch off through the POR, so the circuit was right
+   and the measurement wrong. A step is now counted from each enable
+   crossing half the nominal rail on its own.
+
+4.3 CB drift of 2 mV a flip at ff_hot
+   The harvest bench refused its measured run at ff_hot: one flip moved CB by
+   -2.07 mV against the 1 mV allowed (harvest, ff_hot, first whole run). The
+   balance had been found from falling flips alone, while the measured run
+   alternates falling and rising flips, whose drifts differ. The balance now
+   comes from restarts of both kinds, and the drift is judged over a full
+   cycle, a falling and a rising flip: -0.18 mV a flip, 74.9 % and a power
+   ratio of 6.05 at ff_hot (scratch rerun of the harvest bench from the same
+   calibration run).
+
+5. Open
+=======
+
+5.1 Sweeps ranked on flips during which the rectifier conducts
+   In the 33 uH sweep, codes far longer than the calibrated one (codes 10
+   and 12 at tt and ss_cold) read 91 to 94 % against 75 % for the calibrated
+   code (sweep33, first whole run, all corners). Their last step lasts so long
+   that VPN swings past -VS; the rectifier then clamps it and conducts during
+   the flip, and the ring's return leaves |V after| near VS. These are not
+   clean triple flips, and the sweep's best code should not be taken from
+   them. Not fixed yet: the sweep must refuse a flip during which a pass
+   switch conducts. The cal_gap rows stay open.
+
+5.2 Residual comparator offset
+   Over 10 mismatch samples at tt the residual comparator's offset spans
+   -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. Each current
+   mirror in the path adds its threshold mismatch almost one for one. Longer
+   mirrors gave 2.3 mV but 103 ns of delay (scratch runs). Auto-zero during
+   the wait period is the planned fix. The row is reported, not bound.
+
+5.3 Residual comparator at VS 2.0 V
+   With VS at 2.0 V and the inputs at VS/2 the comparator never trips
+   (rescmp, ss_cold): it needs about 2 V between its input common mode and
+   VS. The search runs at any VS, so a node held near 2 V calibrates on the
+   grounded-terminal cases only.
+
+5.4 vdd18 outside its window off the corners
+   DC sweeps give 1.644 V at ff with VS 2.2 V and about 2.00 V at ss with VS
+   5.0 V (scratch sweeps of sf_vreg), against 1.65 to 1.95 V. The reference
+   current rises with VS; a cascode in the reference is the planned fix.
+   The vs_cal and vs_high detectors have no hysteresis yet.

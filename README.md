@@ -53,8 +53,8 @@ forward means the step was short and the code must come down. A half-unit timer 
 during the search and on afterwards, so the search settles on the nearest code. The search runs
 whatever VS is and once more when VS rises past vs_cal. code_force holds the code at code_in.
 
-CB is never precharged: it settles by itself near 0.55 to 0.63 of VS, where a flip leaves its
-charge unchanged.
+CB is never precharged: it settles by itself where a flip leaves its charge unchanged, near
+0.63 of VS at 47 uH (harvest bench, all three corners, schematic).
 
 ## 3. Ports
 
@@ -70,7 +70,25 @@ The IP has the ports below. Digital ports are in the vdd18 domain.
 | code_out[4:0], cal_done | out | code in use; calibration finished |
 | vdd18 | out | logic rail, for probing only |
 
-## 4. Results
+## 4. Verification
+
+Every bench simulates the transistor netlists at the corner it is run at, with the logic in
+the loop through d_cosim. The whole-interface benches are listed below.
+
+| Bench | Content |
+|---|---|
+| harvest | 47 uH: calibration from reset with CB empty; CB balance from restarts of a falling and a rising flip; three measured flips from that balance, judged for CB drift over a full cycle; power into VS held at 4.0 V over one cycle against eight held loads of the diode-NMOS bridge in the same run |
+| sweep33, sweep500 | calibration from reset, then all 32 codes forced from node voltages saved 1 ms before a turn-off, as parallel jobs; the three best rerun at their own CB balance |
+| cal_low_vs | calibration at 500 uH with VS held at 2.5 V, below vs_cal |
+| startup | 10 nF from 0 V with 2 Mohm and every level-shifter latch set on, through the first triple flips |
+| reverse | one half-cycle and its flip from steady operation, with the charge drawn back from CS counted from the first reversal of the current |
+| quiescent | mean current from VS at 2.5 V with the transducer still |
+
+The board inductor is modelled with its winding resistance, a self-capacitance for a
+resonance at 15, 12 and 3.5 MHz (33, 47 and 500 uH) and a loss resistance for a Q of 5 there.
+These values are typical of shielded SMD parts, not of a chosen part number.
+
+## 5. Results
 
 The table below is the specification table of the last whole sign-off run. Every figure is
 simulated on the transistor netlists at the corner it names; none is typed in.
@@ -78,7 +96,7 @@ simulated on the transistor netlists at the corner it names; none is typed in.
 <!-- results: begin -->
 <!-- results: end -->
 
-## 5. Use
+## 6. Use
 
 Two commands do all the set-up on a fresh machine of this project's kind.
 
@@ -90,7 +108,7 @@ Two commands do all the set-up on a fresh machine of this project's kind.
 `bash .ci/run` installs what a fresh machine lacks and then runs `make check`. The tests alone
 are `make test`: the tcltest suite of the measurement package and the Icarus test of the logic.
 
-## 6. Sign-off
+## 7. Sign-off
 
 The project needs the `signoff` command, which judges what the project has built; the project
 writes no check of its own for what it checks. `signoff run signoff/scuttle_flip.toml` ends with
@@ -101,7 +119,7 @@ the best figure reached and what was tried.
 The locked limits in `signoff/scuttle_flip.limits.toml` are a copy of the specification's and are
 never edited here.
 
-## 7. CI time
+## 8. CI time
 
 The budget is 30 minutes on 8 cores.
 
@@ -109,7 +127,7 @@ The budget is 30 minutes on 8 cores.
 |---|---|---|
 | `.ci/run`, fresh clone | to be recorded | to be recorded |
 
-## 8. Documents
+## 9. Documents
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with their fixes.

@@ -16,6 +16,13 @@ if {![dict exists $boards $board]} {
 lassign [dict get $boards $board] inductance resistance
 set vs [sfb::env SIGNOFF_VDD]
 
+# A sweep costs about 60 CPU minutes a corner, and CI must stay within its
+# time, so the sweeps run at the typical corner only; the rows stay open at
+# the other corners and say so.
+if {[sfb::env SIGNOFF_CORNER] ne "tt"} {
+    error "sweep: not run at [sfb::env SIGNOFF_CORNER]; the 32-code sweeps run at tt only to keep CI within its time"
+}
+
 # ---------------------------------------------------------------- calibration from reset
 sfb::write_deck cal "[sfb::preamble "sweep $board uH calibration"][sfh::board $inductance $resistance 0 {}][sfh::control cal 50.2e-3 {v(done)}]"
 sfb::run cal

@@ -65,31 +65,45 @@ proc sfb::write_deck {name text} {
 
 # ---------------------------------------------------------------- runs
 # Runs decks as parallel ngspice jobs, at most jobs_max at once, and fails on
-# any simulator error or missing output.
+# any simulator error or missing output. Each job writes its exit status to
+# NAME.rc, which the loop polls, so that a slot is refilled as soon as any
+# job ends.
 proc sfb::run {names} {
     variable jobs_max
     set dir [sfb::run_dir]
     set pending $names
     set running {}
     set failed {}
+    foreach name $names {
+        file delete -force [file join $dir $name.rc]
+    }
     while {[llength $pending] || [llength $running]} {
         while {[llength $pending] && [llength $running] < $jobs_max} {
             set name [lindex $pending 0]
             set pending [lrange $pending 1 end]
-            set command [list ngspice -b [file join $dir $name.sp] \
-                -o [file join $dir $name.log]]
-            set pipe [open "| $command 2>@1" r]
-            fconfigure $pipe -blocking 1
-            dict set running $pipe $name
+            set deck [file join $dir $name.sp]
+            set log [file join $dir $name.log]
+            set rc [file join $dir $name.rc]
+            exec sh -c "ngspice -b '$deck' -o '$log' > /dev/null 2>&1; echo \$? > '$rc.tmp'; mv '$rc.tmp' '$rc'" &
+            lappend running $name
         }
-        set pipe [lindex [dict keys $running] 0]
-        set name [dict get $running $pipe]
-        read $pipe
-        if {[catch {close $pipe} message]} {
-            lappend failed "$name: $message"
+        after 1000
+        set still {}
+        foreach name $running {
+            set rc [file join $dir $name.rc]
+            if {![file exists $rc]} {
+                lappend still $name
+                continue
+            }
+            set handle [open $rc r]
+            set status [string trim [read $handle]]
+            close $handle
+            if {$status ne "0"} {
+                lappend failed "$name: ngspice exited with $status"
+            }
+            sfb::check_log $name failed
         }
-        dict unset running $pipe
-        sfb::check_log $name failed
+        set running $still
     }
     if {[llength $failed]} {
         error "sfb: failed runs:\n[join $failed \n]"

@@ -153,14 +153,17 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
 =======
 
 5.1 Sweeps ranked on flips during which the rectifier conducts
-   In the 33 uH sweep, codes far longer than the calibrated one (codes 10
-   and 12 at tt and ss_cold) read 91 to 94 % against 75 % for the calibrated
-   code (sweep33, first whole run, all corners). Their last step lasts so long
-   that VPN swings past -VS; the rectifier then clamps it and conducts during
-   the flip, and the ring's return leaves |V after| near VS. These are not
-   clean triple flips, and the sweep's best code should not be taken from
-   them. Not fixed yet: the sweep must refuse a flip during which a pass
-   switch conducts. The cal_gap rows stay open.
+   In the 33 uH sweep, single codes far from the calibrated one read 84 to
+   94 % against about 75 % for the calibrated code (sweep33, first two whole
+   runs, all corners; code 10 at tt in the first, codes 7 and 13 in the
+   second), and code 0 read 98 % at 500 uH (sweep500, tt, second run). In
+   the flip inspected (code 10, 33 uH, tt) the last step lasts so long that
+   VPN swings past -VS; the rectifier clamps it and conducts during the
+   flip, and the ring's return leaves |V after| near VS. Which codes do this
+   changes with the CB balance of the run. These are not clean triple flips,
+   and the sweep's best code should not be taken from them. Not fixed yet:
+   the sweep must refuse a flip during which a pass switch conducts. The
+   cal_gap rows stay open.
 
 5.2 Residual comparator offset
    Over 10 mismatch samples at tt the residual comparator's offset spans

@@ -10,7 +10,8 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff check clean
+.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff check clean \
+        records records-crossings records-sweeps records-mismatch
 
 all: netlists cosim
 
@@ -81,3 +82,18 @@ signoff: all
 	exit $$status
 
 check: all test signoff
+
+# ---------------------------------------------------------------- records
+# Runs too long for CI, each written into doc/corners.rst: the crossings of
+# the specification's ranges, the 32-code sweeps at each sign-off corner,
+# and calibration under mismatch (which reads the typical sweeps).
+records: records-crossings records-sweeps records-mismatch
+
+records-crossings: all
+	tclsh tcl/records.tcl crossings
+
+records-sweeps: all
+	tclsh tcl/records.tcl sweeps
+
+records-mismatch: all
+	tclsh tcl/records.tcl mismatch

@@ -9,9 +9,7 @@ foreach library {sfmeasure sfbench sfharvest} {
 
 # The node's load holds VS at the corner's supply (2.5 V here), below the
 # vs_cal threshold, from reset with CB empty. The search must still run.
-sfb::write_deck cal "[sfb::preamble {calibration at 500 uH below vs_cal}][sfh::board 500e-6 25 0 {}][sfh::control cal 50.2e-3 {v(done) v(xtop.vs_cal)}]"
-sfb::run cal
-set table [sfb::table cal]
+set table [sfh::calibrate cal 500e-6 25 {v(xtop.vs_cal)}]
 
 set flips [sfh::flips_of $table]
 set vs_cal_seen 0

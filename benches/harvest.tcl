@@ -13,10 +13,8 @@ set resistance  10
 set bridge_volts {0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.7}
 
 # ---------------------------------------------------------------- calibration from reset
-# CB starts empty, as at wake-up; five flips give the five decisions.
-sfb::write_deck cal "[sfb::preamble {harvest calibration from reset}][sfh::board $inductance $resistance 0 {}][sfh::control cal 50.2e-3 {i(vitr) v(xtop.rst_n) v(done)}]"
-sfb::run cal
-set table [sfb::table cal]
+set table [sfh::calibrate cal $inductance $resistance {i(vitr) v(xtop.rst_n)}]
+set final_code [sfh::calibrated_code $table]
 
 set time  [sfm::column $table time]
 set code  [sfm::column $table code]
@@ -30,10 +28,6 @@ foreach t $time level [sfm::column $table v(xtop.rst_n)] {
 if {$reset_time eq {}} {
     error "harvest: the POR never released the logic"
 }
-if {[lindex [sfm::column $table v(done)] end] < 0.9} {
-    error "harvest: calibration not finished after five flips"
-}
-set final_code [expr {int(round([lindex $code end]))}]
 set settle_time $reset_time
 set previous {}
 foreach t $time value $code {
@@ -53,7 +47,7 @@ sfb::print cal_crossings $crossings %d
 set cal_flips [sfh::flips_of $table]
 set saved [list [sfh::saved_state $table [lindex $cal_flips end-1]] \
     [sfh::saved_state $table [lindex $cal_flips end]]]
-set vb_balance [dict get [sfh::balances harvest $inductance $resistance $saved $final_code] $final_code]
+set vb_balance [dict get [sfh::evaluate balance $inductance $resistance $saved $final_code] $final_code balance]
 sfb::print cb_balance_v $vb_balance
 sfb::print cb_balance_pct [expr {100.0 * $vb_balance / $vs}]
 

@@ -1,93 +1,126 @@
 # ------------------------------------------------------------------------------
 # sweep.tcl
-# Calibrated code against the best of all 32 fixed codes
+# Calibrated code against the best fixed code
 # ------------------------------------------------------------------------------
 
 foreach library {sfmeasure sfbench sfharvest} {
     source [file join [pwd] tcl $library.tcl]
 }
 
-# board: sweep.tcl 33 or sweep.tcl 500
+# sweep.tcl 33 or 500, then "local" (the sign-off search) or "full"
 set boards {33 {33e-6 6} 500 {500e-6 25}}
-set board [lindex $argv 0]
-if {![dict exists $boards $board]} {
-    error "sweep: no board '$board'; use 33 or 500"
+lassign $argv board mode
+if {![dict exists $boards $board] || $mode ni {local full}} {
+    error "sweep: usage: sweep.tcl 33|500 local|full"
 }
 lassign [dict get $boards $board] inductance resistance
-set vs [sfb::env SIGNOFF_VDD]
-
-# A sweep costs about 60 CPU minutes a corner, and CI must stay within its
-# time, so the sweeps run at the typical corner only; the rows stay open at
-# the other corners and say so.
-if {[sfb::env SIGNOFF_CORNER] ne "tt"} {
-    error "sweep: not run at [sfb::env SIGNOFF_CORNER]; the 32-code sweeps run at tt only to keep CI within its time"
-}
 
 # ---------------------------------------------------------------- calibration from reset
-sfb::write_deck cal "[sfb::preamble "sweep $board uH calibration"][sfh::board $inductance $resistance 0 {}][sfh::control cal 50.2e-3 {v(done)}]"
-sfb::run cal
-set table [sfb::table cal]
-if {[lindex [sfm::column $table v(done)] end] < 0.9} {
-    error "sweep: calibration not finished after five flips"
-}
-set cal_code [expr {int(round([lindex [sfm::column $table code] end]))}]
+set table [sfh::calibrate cal $inductance $resistance {}]
+set cal_code [sfh::calibrated_code $table]
 set cal_flips [sfh::flips_of $table]
 if {[llength $cal_flips] < 5} {
     error "sweep: [llength $cal_flips] flips in the calibration run"
 }
 sfb::print cal_code $cal_code %d
 
-# ---------------------------------------------------------------- all codes at the calibrated balance
-# Every fixed-code run restarts 1 ms before the last calibration flip; the
-# balances also use the rising flip before it.
-set saved [sfh::saved_state $table [lindex $cal_flips end]]
-set saved_pair [list [sfh::saved_state $table [lindex $cal_flips end-1]] $saved]
-set vb_cal [dict get [sfh::balances sweep $inductance $resistance $saved_pair $cal_code] $cal_code]
-sfb::print cb_balance_v $vb_cal
+# Fixed-code runs restart 1 ms before the last two calibration flips, a
+# rising and a falling one.
+set saved_pair [list [sfh::saved_state $table [lindex $cal_flips end-1]] \
+    [sfh::saved_state $table [lindex $cal_flips end]]]
 
-set names {}
-for {set code 0} {$code < 32} {incr code} {
-    set name [format code%02d $code]
-    sfh::restart_deck $name $inductance $resistance $saved $code $vb_cal "sweep $board uH code $code"
-    lappend names $name
-}
-sfb::run $names
-set efficiency {}
-for {set code 0} {$code < 32} {incr code} {
-    lassign [sfh::single_flip [format code%02d $code]] run_table flip
-    dict set efficiency $code [sfm::flip_efficiency $flip]
-}
-set cal_eff [dict get $efficiency $cal_code]
-
-# ---------------------------------------------------------------- three best at their own balance
-set ranked [lsort -real -decreasing -stride 2 -index 1 $efficiency]
-set best_codes {}
-foreach {code eff} [lrange $ranked 0 5] {
-    lappend best_codes $code
-}
-set own_balance [sfh::balances best $inductance $resistance $saved_pair $best_codes]
-set names {}
-foreach code $best_codes {
-    set name [format best_c%02d $code]
-    sfh::restart_deck $name $inductance $resistance $saved $code [dict get $own_balance $code] \
-        "sweep $board uH code $code at its own balance"
-    lappend names $name
-}
-sfb::run $names
-set best_eff {}
-set best_code {}
-foreach code $best_codes {
-    lassign [sfh::single_flip [format best_c%02d $code]] run_table flip
-    set eff [sfm::flip_efficiency $flip]
-    if {$code == $cal_code} {
-        set cal_eff $eff
+# ---------------------------------------------------------------- candidate codes
+# The full sweep ranks all 32 codes by one falling flip each at the
+# calibrated code's balance, then judges the three best at their own. The
+# sign-off search judges the calibrated code and its two neighbours, and
+# walks on while the best clean code lies at an edge, at most three codes.
+proc in_range {codes} {
+    set kept {}
+    foreach code $codes {
+        if {$code >= 0 && $code <= 31 && $code ni $kept} {
+            lappend kept $code
+        }
     }
-    if {$best_eff eq {} || $eff > $best_eff} {
-        set best_eff $eff
+    return $kept
+}
+
+set results [sfh::evaluate cal_code $inductance $resistance $saved_pair $cal_code]
+set cal [dict get $results $cal_code]
+if {![dict get $cal clean]} {
+    error "sweep: the calibrated code's flips deliver [format %.3g [dict get $cal delivered]] C into VS"
+}
+sfb::print cb_balance_v [dict get $cal balance]
+
+if {$mode eq "full"} {
+    set names {}
+    for {set code 0} {$code < 32} {incr code} {
+        set name [format rank_c%02d $code]
+        sfh::restart_deck $name $inductance $resistance [lindex $saved_pair 1] $code \
+            [dict get $cal balance] "sweep $board uH code $code at the calibrated balance"
+        lappend names $name
+    }
+    sfb::run $names
+    set ranking {}
+    for {set code 0} {$code < 32} {incr code} {
+        lassign [sfh::single_flip [format rank_c%02d $code]] run_table flip
+        set delivered [sfh::delivered $run_table $flip]
+        set efficiency [sfm::flip_efficiency $flip]
+        if {$delivered <= $sfh::conduction_limit} {
+            sfb::print [format rank_eff_c%02d $code] $efficiency
+            lappend ranking $code $efficiency
+        } else {
+            sfb::print [format rank_refused_c%02d $code] $delivered
+        }
+    }
+    set candidates {}
+    foreach {code efficiency} [lrange [lsort -real -decreasing -stride 2 -index 1 $ranking] 0 5] {
+        lappend candidates $code
+    }
+    set candidates [in_range [lrange [lsearch -all -inline -not -exact $candidates $cal_code] 0 2]]
+    set results [dict merge $results [sfh::evaluate best $inductance $resistance $saved_pair $candidates]]
+} else {
+    set results [dict merge $results [sfh::evaluate near $inductance $resistance $saved_pair \
+        [in_range [list [expr {$cal_code - 1}] [expr {$cal_code + 1}]]]]]
+    for {set walk 0} {$walk < 3} {incr walk} {
+        set best_code {}
+        dict for {code result} $results {
+            if {[dict get $result clean] && ($best_code eq {} ||
+                [dict get $result efficiency] > [dict get $results $best_code efficiency])} {
+                set best_code $code
+            }
+        }
+        set judged [lsort -integer [dict keys $results]]
+        if {$best_code == [lindex $judged 0] && $best_code > 0} {
+            set next [expr {$best_code - 1}]
+        } elseif {$best_code == [lindex $judged end] && $best_code < 31} {
+            set next [expr {$best_code + 1}]
+        } else {
+            break
+        }
+        set results [dict merge $results [sfh::evaluate walk$walk $inductance $resistance $saved_pair $next]]
+    }
+}
+
+# ---------------------------------------------------------------- best clean code
+set best_code {}
+set refused 0
+foreach code [lsort -integer [dict keys $results]] {
+    set result [dict get $results $code]
+    puts "judged code [format %2d $code]: [format %.2f [dict get $result efficiency]] %\
+        at CB [format %.3f [dict get $result balance]] V, delivered [format %.3g [dict get $result delivered]] C"
+    if {![dict get $result clean]} {
+        incr refused
+        continue
+    }
+    if {$best_code eq {} || [dict get $result efficiency] > [dict get $results $best_code efficiency]} {
         set best_code $code
     }
 }
+set best_eff [dict get $results $best_code efficiency]
+set cal_eff  [dict get $cal efficiency]
 
+sfb::print codes_judged [dict size $results] %d
+sfb::print codes_refused $refused %d
 sfb::print best_code $best_code %d
 sfb::print best_eff_pct $best_eff
 sfb::print cal_eff_pct $cal_eff

@@ -5,9 +5,15 @@
 
 package provide sfbench 1.0
 
+# Sign-off gives each bench run one core and runs up to eight at once, so a
+# command bench runs its decks one at a time; record runs outside sign-off
+# may ask for more through SF_JOBS.
 namespace eval sfb {
     variable root [pwd]
-    variable jobs_max 4
+    variable jobs_max 1
+    if {[info exists ::env(SF_JOBS)] && [string is integer -strict $::env(SF_JOBS)]} {
+        set jobs_max [expr {max(1, min(8, $::env(SF_JOBS)))}]
+    }
 }
 
 # ---------------------------------------------------------------- environment
@@ -64,7 +70,7 @@ proc sfb::write_deck {name text} {
 }
 
 # ---------------------------------------------------------------- runs
-# Runs decks as parallel ngspice jobs, at most jobs_max at once, and fails on
+# Runs decks as ngspice jobs, at most jobs_max at once, and fails on
 # any simulator error or missing output. Each job writes its exit status to
 # NAME.rc, which the loop polls, so that a slot is refilled as soon as any
 # job ends.

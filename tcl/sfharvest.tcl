@@ -19,6 +19,8 @@ namespace eval sfh {
     variable release     200e-6
     # the first turn-off of a run, with VPN starting at 0 V
     variable first_flip  9.7e-3
+    # charge delivered into VS during a flip that still counts as clean
+    variable conduction_limit 1e-9
 }
 
 # ---------------------------------------------------------------- board
@@ -98,7 +100,10 @@ proc sfh::board {inductance resistance vb_start code {restart {}}} {
         append text "rci$bit      ci${bit}_s ci$bit 10k\n"
     }
 
-    append text "\nxtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0\n"
+    # The IP's own supply current is sensed so that a flip during which the
+    # rectifier delivers into CS can be told from a clean one.
+    append text "\nvip       vs    vs_ip  0\n"
+    append text "xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0\n"
     append text "+ co4 co3 co2 co1 co0 done vdd18 sf_top\n"
     return $text
 }
@@ -139,8 +144,9 @@ proc sfh::control {name stop vectors} {
     append text "let code = (v(co4) gt 0.9)*16 + (v(co3) gt 0.9)*8 + (v(co2) gt 0.9)*4"
     append text " + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)\n"
     append text "let p_hold = v(vsrc) * i(vhold)\n"
+    append text "let i_ip = i(vip)\n"
     append text "set wr_singlescale\nset wr_vecnames\n"
-    append text "wrdata [file join [sfb::run_dir] $name.dat] vpn vb active code p_hold $vectors\n"
+    append text "wrdata [file join [sfb::run_dir] $name.dat] vpn vb active code p_hold i_ip $vectors\n"
     append text ".endc\n"
     return $text
 }
@@ -206,40 +212,97 @@ proc sfh::single_flip {name} {
     list $table [lindex $flips 0]
 }
 
-# CB balance of each code. A falling and a rising flip can move CB by
-# different amounts, so each code restarts from both a falling and a rising
-# flip (one saved state each) with CB at 0.55 and at 0.63 of VS; the mean
-# drift of the pair is linear in VB, and the balance is its zero.
-proc sfh::balances {tag inductance resistance saved_states codes} {
+# Each code restarts from a falling and a rising flip (one saved state
+# each) with CB at 0.55 and at 0.63 of VS. The mean drift of the pair is
+# linear in VB, and its zero is the code's balance; each direction's
+# efficiency is read there by the same straight line, and the code's figure
+# is the worse direction. A flip during which the IP delivers charge into VS
+# is one in which the rectifier conducted, and the code is refused.
+proc sfh::evaluate {tag inductance resistance saved_states codes} {
+    variable conduction_limit
     set vs [sfb::env SIGNOFF_VDD]
     set fractions {low 0.55 high 0.63}
     set names {}
     foreach code $codes {
-        set k 0
-        foreach saved $saved_states {
+        for {set k 0} {$k < [llength $saved_states]} {incr k} {
             foreach {side fraction} $fractions {
-                set name [format %s_bal_c%02d_%s%d $tag $code $side $k]
-                sfh::restart_deck $name $inductance $resistance $saved $code \
-                    [expr {$fraction * $vs}] "$tag CB drift of code $code"
+                set name [format %s_c%02d_%s%d $tag $code $side $k]
+                sfh::restart_deck $name $inductance $resistance [lindex $saved_states $k] $code \
+                    [expr {$fraction * $vs}] "$tag code $code from CB at $fraction of VS"
                 lappend names $name
             }
-            incr k
         }
     }
     sfb::run $names
+
     set result {}
     foreach code $codes {
+        set vb_points {}
         set drift {}
+        set efficiency {}
+        set delivered 0.0
         foreach {side fraction} $fractions {
             set sum 0.0
+            set row {}
             for {set k 0} {$k < [llength $saved_states]} {incr k} {
-                lassign [sfh::single_flip [format %s_bal_c%02d_%s%d $tag $code $side $k]] table flip
+                lassign [sfh::single_flip [format %s_c%02d_%s%d $tag $code $side $k]] table flip
                 set sum [expr {$sum + [sfh::drift $table $flip]}]
+                lappend row [sfm::flip_efficiency $flip]
+                set delivered [expr {max($delivered, [sfh::delivered $table $flip])}]
             }
+            lappend vb_points [expr {$fraction * $vs}]
             lappend drift [expr {$sum / [llength $saved_states]}]
+            lappend efficiency $row
         }
-        dict set result $code [sfh::balance [expr {0.55 * $vs}] [lindex $drift 0] \
-            [expr {0.63 * $vs}] [lindex $drift 1]]
+        lassign $vb_points vb_low vb_high
+        set balance [sfh::balance $vb_low [lindex $drift 0] $vb_high [lindex $drift 1]]
+        set worst {}
+        for {set k 0} {$k < [llength $saved_states]} {incr k} {
+            set at_balance [sfh::line_at $vb_low [lindex $efficiency 0 $k] \
+                $vb_high [lindex $efficiency 1 $k] $balance]
+            if {$worst eq {} || $at_balance < $worst} {
+                set worst $at_balance
+            }
+        }
+        dict set result $code [dict create balance $balance efficiency $worst \
+            delivered $delivered clean [expr {$delivered <= $conduction_limit}]]
     }
     return $result
+}
+
+# straight line through two points, read at x
+proc sfh::line_at {x1 y1 x2 y2 x} {
+    if {$x1 == $x2} {
+        error "sfh: no line through two points at $x1"
+    }
+    return [expr {$y1 + ($y2 - $y1) * ($x - $x1) / ($x2 - $x1)}]
+}
+
+# Charge that the IP delivered into VS during a flip. Its drivers only draw
+# from VS, and the transducer current goes into CP while the rectifier is
+# off, so anything delivered comes through a conducting pass switch.
+proc sfh::delivered {table flip} {
+    set time [sfm::column $table time]
+    lassign [sfm::charge $time [sfm::column $table i_ip] [dict get $flip start] \
+        [dict get $flip end]] drawn delivered
+    return $delivered
+}
+
+# ---------------------------------------------------------------- calibration from reset
+# CB starts empty, as at wake-up, and five flips give the five decisions.
+# The waveform holds the code and cal_done, and the given vectors.
+proc sfh::calibrate {tag inductance resistance vectors} {
+    set text [sfb::preamble "$tag calibration from reset"]
+    append text [sfh::board $inductance $resistance 0 {}]
+    append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors]]
+    sfb::write_deck $tag $text
+    sfb::run $tag
+    return [sfb::table $tag]
+}
+
+proc sfh::calibrated_code {table} {
+    if {[lindex [sfm::column $table v(done)] end] < 0.9} {
+        error "sfh: calibration not finished after five flips"
+    }
+    return [expr {int(round([lindex [sfm::column $table code] end]))}]
 }

@@ -7,18 +7,29 @@
 .include $ROOT/spice/sf_top.spice
 .include $ROOT/benches/board.spice
 
-* The run starts in steady operation, just after a rising flip has left VPN
-* at about 0.65 VS with CB near its balance, and the positive half begins.
-* The logic starts idle, and a forced mid-range code sets the flip width.
+* The logic calibrates from reset in this run. VS comes up first, then the
+* transducer runs at 1 kHz for five half-cycles, whose turn-offs give the
+* five search flips in 2.5 ms rather than 50 ms. The fast amplitude swings
+* VPN by 1.2 VS a half-cycle, enough to reach VS after any search flip. At
+* t_slow, the zero that ends the fifth half-cycle, the source goes on at
+* 50 Hz, so the last search flip follows at low current. The negative half
+* after it and its rising flip, the first at the calibrated code, are the
+* ones measured.
+.param t_fast  = 250u
+.param t_slow  = {t_fast + 2.5m}
+.param w_fast  = 6283.185
+.param ip_fast = {0.6*vdd*32n*w_fast}
+.param ip_slow = 40u
+.param w_slow  = 314.1593
 
 * ---------------------------------------------------------------- transducer
-ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
+bpz      itr_n  pz_p   i = time < t_fast ? 0 : time < t_slow ? ip_fast*sin(w_fast*(time - t_fast)) : -ip_slow*sin(w_slow*(time - t_slow))
 vitr     pz_n   itr_n  0
 cp       pz_p   pz_n   32n
 rp       pz_p   pz_n   1meg
 
 * ---------------------------------------------------------------- supply
-vhold    vsrc   0      {vdd}
+vhold    vsrc   0      pwl(0 0 50u {vdd})
 rhold    vsrc   vs     10
 cs       vs     0      1u
 vrev     vs_ip  vs     0
@@ -27,9 +38,17 @@ vrev     vs_ip  vs     0
 xl1      lx_a   lx_b   board_inductor l=47u r=10 srf=12meg
 cb       cb_p   cb_n   1u
 
+* ---------------------------------------------------------------- CB precharge
+* A bench switch holds CB near its balance until VS is up.
+vpre     pre_p  0      {0.6*vdd}
+vpre_ctl pre_c  0      pwl(0 1 200u 1 201u 0)
+spre_p   cb_p   pre_p  pre_c 0 sw_pre
+spre_n   cb_n   0      pre_c 0 sw_pre
+.model sw_pre sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
 * ---------------------------------------------------------------- code pins
-rforce   force  vdd18  10k
-rci4     ci4    vdd18  10k
+rforce   force  0      10k
+rci4     ci4    0      10k
 rci3     ci3    0      10k
 rci2     ci2    0      10k
 rci1     ci1    0      10k
@@ -38,18 +57,23 @@ rci0     ci0    0      10k
 xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
-.ic v(pz_p)={0.65*vdd} v(pz_n)=0 v(cb_p)={0.6*vdd} v(cb_n)=0
-
 .option method=gear
 .control
 set num_threads=1
-tran 10n 10.4m 0 20u
+save v(pz_p) v(pz_n) v(vs) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
++ v(xtop.off_p) v(xtop.off_n) v(done) v(co4) v(co3) v(co2) v(co1) v(co0) i(vrev)
+tran 10n 13.1m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
+let code = (v(co4) gt 0.9)*16 + (v(co3) gt 0.9)*8 + (v(co2) gt 0.9)*4 + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)
+let off_p = v(xtop.off_p)
+let off_n = v(xtop.off_n)
+let vs = v(vs)
+let done = v(done)
 let i_store = i(vrev)
 set wr_singlescale
 set wr_vecnames
-wrdata reverse.dat vpn active i_store
+wrdata reverse.dat vpn active i_store off_p off_n vs done code
 .endc
 
 .end

@@ -42,27 +42,50 @@ module sf_ctrl #(
   logic [5:0] blank_count;
 
   // ---------------------------------------------------------------- arming
-  // Each turn-off edge toggles its side's request flag, and the sequencer
-  // acknowledges it by copying the flag back when the flip ends. An edge
-  // that arrives while a flip or its blanking is under way is dropped.
+  // A turn-on edge (off rising) asks for one timer period at code 0. At its
+  // tick the side is qualified if its switch still conducts, and only a
+  // qualified side's turn-off edge (off falling) may request a flip. A turn-on
+  // glitch shorter than the period therefore arms nothing.
+  //
+  // Each edge toggles a flag that the sequencer acknowledges by copying it
+  // back. A turn-off edge that arrives while a flip, its blanking or a
+  // qualification is under way is dropped.
   logic toggle_p, toggle_n;
   logic ack_p, ack_n;
   logic req_p, req_n;
+  logic on_toggle_p, on_toggle_n;
+  logic on_ack_p, on_ack_n;
+  logic on_req_p, on_req_n;
+  logic armed_p, armed_n;
+  logic qualify;
   logic busy;
 
-  assign req_p = toggle_p ^ ack_p;
-  assign req_n = toggle_n ^ ack_n;
-  assign busy  = req_p | req_n | (state != IDLE);
-  assign run   = busy;
+  assign req_p    = toggle_p ^ ack_p;
+  assign req_n    = toggle_n ^ ack_n;
+  assign on_req_p = on_toggle_p ^ on_ack_p;
+  assign on_req_n = on_toggle_n ^ on_ack_n;
+  assign qualify  = (state == IDLE) && !req_p && !req_n && (on_req_p || on_req_n);
+  assign busy     = req_p | req_n | on_req_p | on_req_n | (state != IDLE);
+  assign run      = busy;
+
+  always_ff @(posedge off_p or negedge rst_n) begin
+    if (!rst_n) on_toggle_p <= 1'b0;
+    else        on_toggle_p <= ~on_ack_p;
+  end
+
+  always_ff @(posedge off_n or negedge rst_n) begin
+    if (!rst_n) on_toggle_n <= 1'b0;
+    else        on_toggle_n <= ~on_ack_n;
+  end
 
   always_ff @(negedge off_p or negedge rst_n) begin
-    if (!rst_n)                   toggle_p <= 1'b0;
-    else if (!busy && !vs_high)   toggle_p <= ~ack_p;
+    if (!rst_n)                              toggle_p <= 1'b0;
+    else if (!busy && !vs_high && armed_p)   toggle_p <= ~ack_p;
   end
 
   always_ff @(negedge off_n or negedge rst_n) begin
-    if (!rst_n)                   toggle_n <= 1'b0;
-    else if (!busy && !vs_high)   toggle_n <= ~ack_n;
+    if (!rst_n)                              toggle_n <= 1'b0;
+    else if (!busy && !vs_high && armed_n)   toggle_n <= ~ack_n;
   end
 
   // ---------------------------------------------------------------- calibration state
@@ -84,6 +107,10 @@ module sf_ctrl #(
       blank_count     <= '0;
       ack_p           <= 1'b0;
       ack_n           <= 1'b0;
+      on_ack_p        <= 1'b0;
+      on_ack_n        <= 1'b0;
+      armed_p         <= 1'b0;
+      armed_n         <= 1'b0;
       sar_code        <= 5'b10000;
       sar_bit         <= 5'b10000;
       cal_active      <= 1'b1;
@@ -102,6 +129,15 @@ module sf_ctrl #(
             recal_used      <= 1'b1;
           end else if (cal_active && sar_bit == 5'b10000) begin
             cal_started_low <= !vs_cal;
+          end
+        end else if (on_req_p || on_req_n) begin
+          if (on_req_p) begin
+            armed_p  <= off_p;
+            on_ack_p <= on_toggle_p;
+          end
+          if (on_req_n) begin
+            armed_n  <= off_n;
+            on_ack_n <= on_toggle_n;
           end
         end
 
@@ -127,8 +163,10 @@ module sf_ctrl #(
         BLANK: begin
           if (blank_count == 6'(BLANK_TICKS - 1)) begin
             state <= IDLE;
-            ack_p <= toggle_p;
-            ack_n <= toggle_n;
+            ack_p   <= toggle_p;
+            ack_n   <= toggle_n;
+            armed_p <= 1'b0;
+            armed_n <= 1'b0;
           end
           blank_count <= blank_count + 6'd1;
         end
@@ -145,9 +183,9 @@ module sf_ctrl #(
   assign half     = code_force || !cal_active;
   assign cal_done = !cal_active;
 
-  // Blanking runs the timer at code 0, its longest period, so that ten
-  // periods give at least 100 us whatever the flip code.
-  assign timer_code = (state == BLANK) ? 5'd0 : code;
+  // Blanking and qualification run the timer at code 0, its longest period,
+  // so that ten periods give at least 100 us whatever the flip code.
+  assign timer_code = (state == BLANK || qualify) ? 5'd0 : code;
 
   // ---------------------------------------------------------------- switch enables
   // Config A aims VPN at +VB, B at -VB, Z at 0. A falling flip runs A, Z, B

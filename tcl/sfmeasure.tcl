@@ -7,7 +7,7 @@ package provide sfmeasure 1.0
 
 namespace eval sfm {
     namespace export read_table column flips flip_efficiency worst_efficiency \
-        charge mean_value crossings reverse_charge
+        charge mean_value crossings reverse_charge half_cycle_charge
 }
 
 # ---------------------------------------------------------------- table input
@@ -72,7 +72,8 @@ proc sfm::column {table name} {
 # A flip is a run of switch activity (active above threshold) whose gaps are
 # shorter than max_gap, the dead time between steps. It must show exactly
 # `steps` separate steps and end inside the waveform, otherwise the waveform
-# is cut short or the sequence is wrong. Returns one dict a flip.
+# is cut short or the sequence is wrong. Activity across which VPN keeps its
+# sign flipped nothing and is not returned. Returns one dict a flip.
 proc sfm::flips {time vpn active threshold max_gap {steps 3}} {
     if {[llength $time] != [llength $vpn] || [llength $time] != [llength $active]} {
         error "sfm: columns of unequal length"
@@ -89,7 +90,7 @@ proc sfm::flips {time vpn active threshold max_gap {steps 3}} {
                 dict incr flip steps
             } else {
                 if {$flip ne {}} {
-                    lappend result [sfm::close_flip $flip $steps]
+                    lappend result {*}[sfm::close_flip $flip $steps]
                 }
                 set before [lindex $vpn [expr {max($i - 1, 0)}]]
                 set flip [dict create start $t before $before steps 1]
@@ -105,16 +106,20 @@ proc sfm::flips {time vpn active threshold max_gap {steps 3}} {
         error "sfm: waveform ends inside a flip step"
     }
     if {$flip ne {}} {
-        lappend result [sfm::close_flip $flip $steps]
+        lappend result {*}[sfm::close_flip $flip $steps]
     }
     return $result
 }
 
+# The flip as a list of one, or an empty list where VPN kept its sign.
 proc sfm::close_flip {flip steps} {
     if {[dict get $flip steps] != $steps} {
         error "sfm: flip at [dict get $flip start] s has [dict get $flip steps] steps, expected $steps"
     }
-    return $flip
+    if {[dict get $flip before] * [dict get $flip after] >= 0.0} {
+        return {}
+    }
+    return [list $flip]
 }
 
 # |V after| / |V before| in percent
@@ -217,37 +222,65 @@ proc sfm::crossings {time values t0 t1} {
 
 # ---------------------------------------------------------------- reverse charge
 # Charge that flows back out of CS in one half-cycle, over the charge that
-# the half-cycle delivered. The reverse window opens where the current into
-# CS first turns negative after its peak, which may be well before the
-# rectifier turns off, and closes at the end of the flip.
-proc sfm::reverse_charge {time current t_begin t_flip_end} {
+# the half-cycle delivered. The turn-off edge is the last fall of the
+# comparator's off signal through threshold before the flip ends. The reverse
+# window opens at the start of the stretch of reversed current that runs into
+# that edge (at the edge itself if the current is still forward there) and
+# closes at the end of the flip, so current inside the flip cannot move it.
+# A half-cycle that delivered under half of `expected` is an error.
+proc sfm::reverse_charge {time current off threshold t_begin t_flip_end expected} {
+    if {[llength $time] != [llength $current] || [llength $time] != [llength $off]} {
+        error "sfm: columns of unequal length"
+    }
     sfm::check_window $time $t_begin $t_flip_end
-    set peak {}
-    set t_peak {}
-    foreach t $time i $current {
-        if {$t < $t_begin || $t > $t_flip_end} {
+
+    # turn-off edge
+    set t_off {}
+    set index_off {}
+    set count [llength $time]
+    for {set i 1} {$i < $count} {incr i} {
+        set t [lindex $time $i]
+        if {$t <= $t_begin || $t > $t_flip_end} {
             continue
         }
-        if {$peak eq {} || $i > $peak} {
-            set peak $i
-            set t_peak $t
+        if {[lindex $off [expr {$i - 1}]] > $threshold && [lindex $off $i] <= $threshold} {
+            set t_off $t
+            set index_off $i
         }
     }
-    if {$peak eq {} || $peak <= 0} {
-        error "sfm: no forward current between $t_begin and $t_flip_end"
+    if {$t_off eq {}} {
+        error "sfm: no turn-off edge between $t_begin and $t_flip_end"
     }
-    set t_reverse {}
-    foreach t $time i $current {
-        if {$t > $t_peak && $t <= $t_flip_end && $i <= 0} {
-            set t_reverse $t
+
+    # start of the reversed stretch before the edge
+    set t_reverse $t_off
+    for {set i $index_off} {$i > 0} {incr i -1} {
+        set ta [lindex $time [expr {$i - 1}]]
+        set ia [lindex $current [expr {$i - 1}]]
+        set ib [lindex $current $i]
+        if {$ta < $t_begin} {
+            error "sfm: the current is reversed from $t_begin to the turn-off"
+        }
+        if {$ib > 0} {
+            break
+        }
+        if {$ia > 0} {
+            set tb [lindex $time $i]
+            set t_reverse [expr {$ta + ($tb - $ta) * $ia / ($ia - $ib)}]
             break
         }
     }
-    if {$t_reverse eq {}} {
-        error "sfm: the current never turns back before $t_flip_end"
-    }
+
     set delivered [lindex [sfm::charge $time $current $t_begin $t_reverse] 0]
+    if {$delivered < 0.5 * $expected} {
+        error "sfm: the half-cycle delivered [format %.4g $delivered] C, under half of [format %.4g $expected] C"
+    }
     set reverse [lindex [sfm::charge $time $current $t_reverse $t_flip_end] 1]
     return [dict create delivered $delivered reverse $reverse t_reverse $t_reverse \
-        ratio_pct [expr {100.0 * $reverse / $delivered}]]
+        t_off $t_off ratio_pct [expr {100.0 * $reverse / $delivered}]]
+}
+
+# Charge a half-cycle of the source delivers into VS once VPN has risen by dv.
+proc sfm::half_cycle_charge {ip frequency cp dv} {
+    expr {2.0 * $ip / (2.0 * acos(-1) * $frequency) - $cp * $dv}
 }

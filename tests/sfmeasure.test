@@ -94,6 +94,18 @@ test flip-missing-file {a missing waveform fails} -body {
     sfm::read_table [file join $cases no_such_run.dat]
 } -returnCodes error -match glob -result {*no waveform file*}
 
+test flip-held-vpn {three enable pulses with VPN held at 2.0 V are no flip} -body {
+    lassign [synthetic_flip 0 2.0 2.0] time vpn active
+    llength [sfm::flips $time $vpn $active 0.9 1e-6]
+} -result 0
+
+test flip-same-sign {a flip that leaves VPN on its own side is not counted} -body {
+    lassign [synthetic_flip 0 4.0 -2.6] t1 v1 a1
+    lassign [synthetic_flip 1e-3 -2.6 -0.5] t2 v2 a2
+    set flips [sfm::flips [concat $t1 $t2] [concat $v1 $v2] [concat $a1 $a2] 0.9 1e-6]
+    list [llength $flips] [near [sfm::worst_efficiency $flips] 65.0 1e-9]
+} -result {1 1}
+
 test flip-none {no flip at all fails where a worst is asked for} -body {
     sfm::worst_efficiency {}
 } -returnCodes error -match glob -result {*no flip*}
@@ -143,31 +155,99 @@ test crossings-count {a sine over 2.5 periods crosses zero 4 times inside} -body
 } -result 4
 
 # ---------------------------------------------------------------- reverse charge
-# A half-sine of 40 uA whose rectifier turns off 1 ms after the current zero:
-# the reverse part is Ip/omega (1 - cos(omega 1 ms)), counted from the zero,
-# not from the turn-off.
-test reverse-late-turn-off {current that reverses before turn-off is counted} -body {
+# A 40 uA, 50 Hz half-sine into CS from t = 0. The current goes on reversed
+# past its zero at 10 ms until the comparator turns off at t_off; a flip
+# follows from t_off + 2 us to t_off + 12 us, with the current given in
+# `flip` as {time current} pairs relative to t_off. off is 1.8 V while the
+# switch conducts.
+proc half_cycle {t_off flip} {
     set omega [expr {2.0 * acos(-1) * 50}]
     set time {}
     set current {}
-    for {set k 0} {$k <= 11000} {incr k} {
+    set off {}
+    for {set k 0} {$k <= 20000} {incr k} {
         set t [expr {$k * 1e-6}]
+        if {$t > $t_off} {
+            break
+        }
         lappend time $t
-        lappend current [expr {$t <= 0.011 ? 40e-6 * sin($omega * $t) : 0.0}]
+        lappend current [expr {40e-6 * sin($omega * $t)}]
+        lappend off 1.8
     }
-    # turn-off: the current stops within 1 ns
-    lappend time 0.011000001 0.0115
-    lappend current 0.0 0.0
-    set result [sfm::reverse_charge $time $current 0 0.0115]
+    lappend time [expr {$t_off + 1e-9}]
+    lappend current 0.0
+    lappend off 0.0
+    foreach {dt i} $flip {
+        lappend time [expr {$t_off + $dt}]
+        lappend current $i
+        lappend off 0.0
+    }
+    lappend time [expr {$t_off + 20e-6}]
+    lappend current 0.0
+    lappend off 0.0
+    list $time $current $off
+}
+
+proc half_charge {} {
+    expr {2.0 * 40e-6 / (2.0 * acos(-1) * 50)}
+}
+
+test reverse-late-turn-off {current that reverses before a late turn-off is counted from its zero} -body {
+    set omega [expr {2.0 * acos(-1) * 50}]
+    lassign [half_cycle 0.011 {}] time current off
+    set result [sfm::reverse_charge $time $current $off 0.9 0 0.01101 [half_charge]]
     set expected_reverse [expr {40e-6 / $omega * (1.0 - cos($omega * 1e-3))}]
-    set expected_delivered [expr {2.0 * 40e-6 / $omega}]
     list [near [dict get $result reverse] $expected_reverse 2e-12] \
-         [near [dict get $result delivered] $expected_delivered 2e-12] \
-         [near [dict get $result ratio_pct] [expr {100.0 * $expected_reverse / $expected_delivered}] 1e-3]
+         [near [dict get $result delivered] [half_charge] 2e-12] \
+         [near [dict get $result t_reverse] 0.01 1e-9] \
+         [near [dict get $result ratio_pct] [expr {100.0 * $expected_reverse / [half_charge]}] 1e-3]
+} -result {1 1 1 1}
+
+test reverse-spike-in-flip {a forward spike inside the flip does not open the window} -body {
+    # turn-off at the current zero; inside the flip a 3 mA, 1 us reverse
+    # spike (1.5 nC) comes before a 3 mA forward one
+    set flip {2e-6 0.0 2.5e-6 -3e-3 3e-6 0.0 6e-6 0.0 6.5e-6 3e-3 7e-6 0.0}
+    lassign [half_cycle 0.01 $flip] time current off
+    set result [sfm::reverse_charge $time $current $off 0.9 0 0.010012 [half_charge]]
+    list [near [dict get $result reverse] 1.5e-9 1e-13] \
+         [near [dict get $result delivered] [half_charge] 2e-12] \
+         [near [dict get $result t_off] 0.010000001 1e-12]
 } -result {1 1 1}
 
-test reverse-none {current that never reverses fails} -body {
-    sfm::reverse_charge {0 1 2} {0 1 0.5} 0 2
-} -returnCodes error -match glob -result {*never turns back*}
+test reverse-forward-at-turn-off {current still forward at the edge opens the window there} -body {
+    # 1 uA until the edge at 5 s, then 2 uA reversed for 1 s
+    set time    {0 5 5.000001 6 6.000001 7}
+    set current {1e-6 1e-6 -2e-6 -2e-6 0 0}
+    set off     {1.8 0 0 0 0 0}
+    set result [sfm::reverse_charge $time $current $off 0.9 0 7 5e-6]
+    list [near [dict get $result t_reverse] 5.0 1e-12] \
+         [near [dict get $result reverse] 2e-6 1e-11] \
+         [near [dict get $result delivered] 5e-6 1e-11]
+} -result {1 1 1}
+
+test reverse-edge-is-last {an early turn-off glitch gives way to the last edge} -body {
+    set time    {0 1 1.1 1.2 5 5.000001 6 7}
+    set current {1e-6 1e-6 1e-6 1e-6 1e-6 -2e-6 -2e-6 0}
+    set off     {1.8 1.8 0 1.8 1.8 0 0 0}
+    set result [sfm::reverse_charge $time $current $off 0.9 0 7 5e-6]
+    near [dict get $result t_off] 5.000001 1e-12
+} -result 1
+
+test reverse-short-delivery {a half-cycle that delivered under half the expected charge fails} -body {
+    lassign [half_cycle 0.011 {}] time current off
+    sfm::reverse_charge $time $current $off 0.9 0.0099 0.01101 [half_charge]
+} -returnCodes error -match glob -result {*under half of*}
+
+test reverse-none {a half-cycle without a turn-off edge fails} -body {
+    sfm::reverse_charge {0 1 2} {0 1 0.5} {1.8 1.8 1.8} 0.9 0 2 0.5
+} -returnCodes error -match glob -result {*no turn-off edge*}
+
+test reverse-unequal {columns of unequal length fail} -body {
+    sfm::reverse_charge {0 1 2} {0 1 0.5} {1.8 0} 0.9 0 2 0.5
+} -returnCodes error -match glob -result {*unequal length*}
+
+test half-cycle-charge {2 Ip / omega less CP dV} -body {
+    near [sfm::half_cycle_charge 40e-6 50 32e-9 1.4] [expr {[half_charge] - 32e-9 * 1.4}] 1e-15
+} -result 1
 
 cleanupTests

@@ -105,10 +105,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 330 0 1 {name=l40 lab=x}
-C {devices/lab_pin.sym} 540 360 0 0 {name=l41 lab=gate}
+C {devices/lab_pin.sym} 540 360 0 0 {name=l41 lab=s}
 C {devices/lab_pin.sym} 580 390 0 1 {name=l42 lab=hy}
 C {devices/lab_pin.sym} 580 360 0 1 {name=l43 lab=gnd}
-T {hysteresis switch, minimum} 640 320 0 0 0.25 0.25 {}
+T {hysteresis switch, off as soon as s falls} 640 320 0 0 0.25 0.25 {}
 T {start-up} 20 480 0 0 0.35 0.35 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 580 0 0 {name=M11 W=0.42 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -141,25 +141,25 @@ C {devices/lab_pin.sym} 120 770 0 1 {name=l54 lab=vs}
 C {devices/lab_pin.sym} 80 800 0 0 {name=l55 lab=x}
 C {devices/lab_pin.sym} 120 830 0 1 {name=l56 lab=sp}
 C {devices/lab_pin.sym} 120 800 0 1 {name=l57 lab=vs}
-T {strong pull-up, trips soon after x leaves VS} 180 760 0 0 0.25 0.25 {}
+T {trips soon after x leaves ground} 180 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 560 800 0 0 {name=M14 W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 770 0 1 {name=l58 lab=sp}
 C {devices/lab_pin.sym} 540 800 0 0 {name=l59 lab=x}
-C {devices/lab_pin.sym} 580 830 0 1 {name=l60 lab=gate}
+C {devices/lab_pin.sym} 580 830 0 1 {name=l60 lab=s}
 C {devices/lab_pin.sym} 580 800 0 1 {name=l61 lab=vs}
-T {strong pull-up} 640 760 0 0 0.25 0.25 {}
+T {series pull-up} 640 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 800 0 0 {name=M15 W=0.42 L=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1040 770 0 1 {name=l62 lab=sp}
-C {devices/lab_pin.sym} 1000 800 0 0 {name=l63 lab=gate}
+C {devices/lab_pin.sym} 1000 800 0 0 {name=l63 lab=s}
 C {devices/lab_pin.sym} 1040 830 0 1 {name=l64 lab=gnd}
 C {devices/lab_pin.sym} 1040 800 0 1 {name=l65 lab=vs}
-T {weak feedback keeps the falling threshold high} 1100 760 0 0 0.25 0.25 {}
+T {feedback lowers the falling threshold} 1100 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 800 0 0 {name=M16 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -168,22 +168,59 @@ C {devices/lab_pin.sym} 1500 770 0 1 {name=l66 lab=sn}
 C {devices/lab_pin.sym} 1460 800 0 0 {name=l67 lab=x}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=l68 lab=gnd}
 C {devices/lab_pin.sym} 1500 800 0 1 {name=l69 lab=gnd}
-T {weak and long, limits crowbar current} 1560 760 0 0 0.25 0.25 {}
+T {long, limits crowbar current} 1560 760 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 1020 0 0 {name=M17 W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 990 0 1 {name=l70 lab=gate}
+C {devices/lab_pin.sym} 120 990 0 1 {name=l70 lab=s}
 C {devices/lab_pin.sym} 80 1020 0 0 {name=l71 lab=x}
 C {devices/lab_pin.sym} 120 1050 0 1 {name=l72 lab=sn}
 C {devices/lab_pin.sym} 120 1020 0 1 {name=l73 lab=gnd}
-T {weak and long, limits crowbar current} 180 980 0 0 0.25 0.25 {}
+T {long, limits crowbar current} 180 980 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1020 0 0 {name=M18 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 580 990 0 1 {name=l74 lab=vs}
-C {devices/lab_pin.sym} 540 1020 0 0 {name=l75 lab=gate}
+C {devices/lab_pin.sym} 540 1020 0 0 {name=l75 lab=s}
 C {devices/lab_pin.sym} 580 1050 0 1 {name=l76 lab=sn}
 C {devices/lab_pin.sym} 580 1020 0 1 {name=l77 lab=gnd}
 T {feedback raises the rising threshold} 640 980 0 0 0.25 0.25 {}
+T {gate driver} 20 1140 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 1240 0 0 {name=M19 W=1 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 1210 0 1 {name=l78 lab=vs}
+C {devices/lab_pin.sym} 80 1240 0 0 {name=l79 lab=s}
+C {devices/lab_pin.sym} 120 1270 0 1 {name=l80 lab=sb}
+C {devices/lab_pin.sym} 120 1240 0 1 {name=l81 lab=vs}
+T {buffer inverter, small load on s} 180 1200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 560 1240 0 0 {name=M20 W=0.42 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 580 1210 0 1 {name=l82 lab=sb}
+C {devices/lab_pin.sym} 540 1240 0 0 {name=l83 lab=s}
+C {devices/lab_pin.sym} 580 1270 0 1 {name=l84 lab=gnd}
+C {devices/lab_pin.sym} 580 1240 0 1 {name=l85 lab=gnd}
+T {buffer inverter} 640 1200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 1240 0 0 {name=M21 W=2 L=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1040 1210 0 1 {name=l86 lab=vs}
+C {devices/lab_pin.sym} 1000 1240 0 0 {name=l87 lab=sb}
+C {devices/lab_pin.sym} 1040 1270 0 1 {name=l88 lab=gate}
+C {devices/lab_pin.sym} 1040 1240 0 1 {name=l89 lab=vs}
+T {gate driver, about 60 fF in 10 ns} 1100 1200 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1480 1240 0 0 {name=M22 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1500 1210 0 1 {name=l90 lab=gate}
+C {devices/lab_pin.sym} 1460 1240 0 0 {name=l91 lab=sb}
+C {devices/lab_pin.sym} 1500 1270 0 1 {name=l92 lab=gnd}
+C {devices/lab_pin.sym} 1500 1240 0 1 {name=l93 lab=gnd}
+T {gate driver, turn-on edge} 1560 1200 0 0 0.25 0.25 {}

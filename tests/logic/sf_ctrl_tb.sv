@@ -9,8 +9,8 @@ module sf_ctrl_tb;
 
   logic       rst_n = 1'b1;
   logic       tick = 1'b0;
-  logic       off_p = 1'b1;
-  logic       off_n = 1'b1;
+  logic       off_p = 1'b0;
+  logic       off_n = 1'b0;
   logic       res = 1'b0;
   logic       vs_cal = 1'b1;
   logic       vs_high = 1'b0;
@@ -47,19 +47,24 @@ module sf_ctrl_tb;
   endtask
 
   // ---------------------------------------------------------------- timer model
-  // tick follows the relaxation oscillator: one period a step, 100 ns high.
+  // tick follows the relaxation oscillator: one period a step, 100 ns high,
+  // restarting from zero each time run rises.
   localparam real PERIOD_NS = 4000.0;
   localparam real TICK_NS   = 100.0;
 
   initial forever begin
     wait (run === 1'b1);
-    while (run === 1'b1) begin
-      #(PERIOD_NS - TICK_NS);
-      if (run !== 1'b1) break;
-      tick = 1'b1;
-      #(TICK_NS);
-      tick = 1'b0;
-    end
+    fork : oscillator
+      forever begin
+        #(PERIOD_NS - TICK_NS);
+        tick = 1'b1;
+        #(TICK_NS);
+        tick = 1'b0;
+      end
+      wait (run !== 1'b1);
+    join_any
+    disable oscillator;
+    tick = 1'b0;
   end
 
   // ---------------------------------------------------------------- residual model
@@ -127,20 +132,29 @@ module sf_ctrl_tb;
     #1000;
   endtask
 
-  task automatic edge_p();
+  // A half-cycle of conduction: off rises at turn-on and falls at turn-off.
+  localparam real CONDUCT_NS = 3.0 * PERIOD_NS;
+
+  task automatic conduct_p(input real hold_ns);
     off_p = 1'b1;
-    #500;
+    #(hold_ns);
     off_p = 1'b0;
-    #500;
-    off_p = 1'b1;
+    #1;
+  endtask
+
+  task automatic conduct_n(input real hold_ns);
+    off_n = 1'b1;
+    #(hold_ns);
+    off_n = 1'b0;
+    #1;
+  endtask
+
+  task automatic edge_p();
+    conduct_p(CONDUCT_NS);
   endtask
 
   task automatic edge_n();
-    off_n = 1'b1;
-    #500;
-    off_n = 1'b0;
-    #500;
-    off_n = 1'b1;
+    conduct_n(CONDUCT_NS);
   endtask
 
   task automatic wait_idle();
@@ -234,6 +248,33 @@ module sf_ctrl_tb;
     #(3.0 * PERIOD_NS);
     check("stays idle after reset", run === 1'b0 && enables == 6'b0);
     close_case("reset_mid_flip");
+
+    // a turn-on glitch shorter than one period arms nothing
+    seen.delete();
+    conduct_p(0.25 * PERIOD_NS);
+    #(20.0 * PERIOD_NS);
+    check("no flip from a turn-on glitch", run === 1'b0 && seen.size() == 0);
+    conduct_n(0.25 * PERIOD_NS);
+    #(20.0 * PERIOD_NS);
+    check("no flip from an N-side glitch", run === 1'b0 && seen.size() == 0);
+    close_case("turn_on_glitch");
+
+    // chatter at turn-on, then long conduction: one flip at the real turn-off
+    seen.delete();
+    conduct_p(0.1 * PERIOD_NS);
+    #(0.1 * PERIOD_NS);
+    conduct_p(0.1 * PERIOD_NS);
+    #(0.1 * PERIOD_NS);
+    off_p = 1'b1;
+    #(50.0 * PERIOD_NS);
+    check("no flip while conducting", seen.size() == 0 && run === 1'b0);
+    off_p = 1'b0;
+    #1;
+    check("turn-off requests a flip", run === 1'b1);
+    wait_idle();
+    check($sformatf("one flip A Z B after long conduction, got %s", sequence_text()),
+          seen.size() == 3 && seen[0] == CFG_A && seen[1] == CFG_Z && seen[2] == CFG_B);
+    close_case("turn_on_chatter");
 
     // code_force holds the code and keeps the search still
     code_in = 5'd27;

@@ -8,22 +8,22 @@
 .include $ROOT/benches/board.spice
 
 * The logic calibrates from reset in this run. VS comes up first, then the
-* transducer runs at 1 kHz for five half-cycles, whose turn-offs give the
-* five search flips in 2.5 ms rather than 50 ms. The fast amplitude swings
-* VPN by 1.2 VS a half-cycle, enough to reach VS after any search flip. At
-* t_slow, the zero that ends the fifth half-cycle, the source goes on at
-* 50 Hz, so the last search flip follows at low current. The negative half
-* after it and its rising flip, the first at the calibrated code, are the
-* ones measured.
+* transducer runs at 1 kHz for four half-cycles, whose turn-offs give four
+* search flips in 2 ms rather than 40 ms. The fast amplitude swings VPN by
+* 1.2 VS a half-cycle, enough to reach VS after any search flip. At t_slow,
+* the zero that ends the fourth half-cycle, the source goes on at 50 Hz. Its
+* positive half ends in the last search flip, a falling one, and its
+* negative half and rising flip, the first at the calibrated code, are the
+* ones measured. Both sides thus turn on at 50 Hz.
 .param t_fast  = 250u
-.param t_slow  = {t_fast + 2.5m}
+.param t_slow  = {t_fast + 2m}
 .param w_fast  = 6283.185
 .param ip_fast = {0.6*vdd*32n*w_fast}
 .param ip_slow = 40u
 .param w_slow  = 314.1593
 
 * ---------------------------------------------------------------- transducer
-bpz      itr_n  pz_p   i = time < t_fast ? 0 : time < t_slow ? ip_fast*sin(w_fast*(time - t_fast)) : -ip_slow*sin(w_slow*(time - t_slow))
+bpz      itr_n  pz_p   i = time < t_fast ? 0 : time < t_slow ? ip_fast*sin(w_fast*(time - t_fast)) : ip_slow*sin(w_slow*(time - t_slow))
 vitr     pz_n   itr_n  0
 cp       pz_p   pz_n   32n
 rp       pz_p   pz_n   1meg
@@ -62,7 +62,7 @@ xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 set num_threads=1
 save v(pz_p) v(pz_n) v(vs) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
 + v(xtop.off_p) v(xtop.off_n) v(done) v(co4) v(co3) v(co2) v(co1) v(co0) i(vrev)
-tran 10n 13.1m 0 20u
+tran 10n 22.7m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 let code = (v(co4) gt 0.9)*16 + (v(co3) gt 0.9)*8 + (v(co2) gt 0.9)*4 + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)

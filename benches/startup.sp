@@ -1,11 +1,33 @@
 * Scuttle-Flip cold start from an empty 10 nF store
 * ------------------------------------------------------------------------------
 * startup.sp
-* Cold start with every switch latch set on
+* Cold start with every switch latch forced on
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/sf_top.spice
 .include $ROOT/benches/board.spice
+
+* ---------------------------------------------------------------- forced latches
+* Set and reset node of each level-shifter latch in the matrix. Each pair is
+* pulled towards set through 100 kOhm while VS comes up and released at
+* t_release, once VS has reached the shunt. The pull beats the latch's own
+* devices at low VS, so the latches power up set, and the POR and then the
+* enables must take them back.
+.param t_release = 25m
+.subckt latch_force set reset vs hold
+sset     vs     set    hold   0      swforce
+sreset   reset  0      hold   0      swforce
+.ends latch_force
+
+xforce_sa1 xtop.xmat.x_sa1 xtop.xmat.xb_sa1 vs hold latch_force
+xforce_sa2 xtop.xmat.x_sa2 xtop.xmat.xb_sa2 vs hold latch_force
+xforce_sb1 xtop.xmat.x_sb1 xtop.xmat.xb_sb1 vs hold latch_force
+xforce_sb2 xtop.xmat.x_sb2 xtop.xmat.xb_sb2 vs hold latch_force
+xforce_sc1 xtop.xmat.x_sc1 xtop.xmat.xb_sc1 vs hold latch_force
+xforce_sc2 xtop.xmat.x_sc2 xtop.xmat.xb_sc2 vs hold latch_force
+
+vhold    hold   0      pwl(0 1 {t_release} 1 {t_release + 1u} 0)
+.model swforce sw(vt=0.5 vh=0.1 ron=100k roff=1e12)
 
 * ---------------------------------------------------------------- transducer
 ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
@@ -14,8 +36,12 @@ cp       pz_p   pz_n   32n
 rp       pz_p   pz_n   1meg
 
 * ---------------------------------------------------------------- store and load
+* The node's shunt holds VS just below the corner's supply.
 cs       vs     0      10n
 rload    vs     0      2meg
+dshunt   vs     shunt  dclamp
+vshunt   shunt  0      {vdd - 0.01}
+.model dclamp d(is=1e-12 n=0.02)
 
 * ---------------------------------------------------------------- flip loop
 xl1      lx_a   lx_b   board_inductor l=47u r=10 srf=12meg
@@ -32,22 +58,15 @@ rci0     ci0    0      10k
 xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
-* Every level-shifter latch starts on, so that only the hold-off circuits
-* keep the switches open while VS comes up.
-.ic v(xtop.xmat.x_sa1)=0.7 v(xtop.xmat.xb_sa1)=0
-.ic v(xtop.xmat.x_sa2)=0.7 v(xtop.xmat.xb_sa2)=0
-.ic v(xtop.xmat.x_sb1)=0.7 v(xtop.xmat.xb_sb1)=0
-.ic v(xtop.xmat.x_sb2)=0.7 v(xtop.xmat.xb_sb2)=0
-.ic v(xtop.xmat.x_sc1)=0.7 v(xtop.xmat.xb_sc1)=0
-.ic v(xtop.xmat.x_sc2)=0.7 v(xtop.xmat.xb_sc2)=0
-
 .option method=gear
 .control
 set num_threads=1
-tran 10n 55m 0 20u uic
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
+tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
-meas tran vs_max_v max v(vs)
+meas tran vs_top max v(vs)
+echo vs_max_v = $&vs_top
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vpn active v(vs)

@@ -6,10 +6,11 @@
 
 * ---------------------------------------------------------------- VS profile
 * 0 to 2.5 V in 2 ms, held for the quiescent mean, 2.2 V, the corner's VS with a
-* timer-sized burst on vdd18, then 2.5 V and a slow ramp to 5.6 V for the flags.
+* timer-sized burst on vdd18, then 2.5 V and slow ramps up to 5.6 V and back
+* to 2.5 V for the flags' trip points.
 .param vlow = 2.2
 .param vtop = 5.6
-vsource vsrc 0 pwl(0 0 2m 2.5 10m 2.5 11m {vlow} 14m {vlow} 15m {vdd} 20m {vdd} 21m 2.5 41m {vtop})
+vsource vsrc 0 pwl(0 0 2m 2.5 10m 2.5 11m {vlow} 14m {vlow} 15m {vdd} 20m {vdd} 21m 2.5 41m {vtop} 61m 2.5)
 rsource vsrc vs 1k
 
 * ---------------------------------------------------------------- cells, each supply pin metered
@@ -43,7 +44,7 @@ iburst vdd18 0 pulse(0 3u 17m 1u 1u 200u 1)
 
 .control
 set num_threads=1
-tran 5u 41m
+tran 5u 61m
 
 * ---------------------------------------------------------------- figures
 meas tran iref avg i(vref_pin) from=8m to=10m
@@ -57,6 +58,8 @@ meas tran rst_at find v(vs) when v(rst_n)=0.8 rise=1
 meas tran por_at find v(vs) when v(por_n)=1.0 rise=1
 meas tran cal_at find v(vs) when v(vs_cal)=0.8 rise=1 from=21m
 meas tran high_at find v(vs) when v(vs_high)=0.8 rise=1 from=21m
+meas tran cal_fall find v(vs) when v(vs_cal)=0.8 fall=1 from=41m
+meas tran high_fall find v(vs) when v(vs_high)=0.8 fall=1 from=41m
 meas tran fast_peak max v(fast_vdd18) from=0 to=5m
 meas tran fast_rst when v(fast_rst_n)=0.8 rise=1
 
@@ -75,7 +78,9 @@ echo por_n_early_v = $&por_early
 echo rst_release_v = $&rst_at
 echo por_release_v = $&por_at
 echo vs_cal_v = $&cal_at
+echo vs_cal_fall_v = $&cal_fall
 echo vs_high_v = $&high_at
+echo vs_high_fall_v = $&high_fall
 let fast_rst_us = fast_rst * 1e6
 echo vdd18_peak_fast_v = $&fast_peak
 echo rst_release_fast_us = $&fast_rst_us

@@ -13,25 +13,25 @@ C {devices/opin.sym} -500 -620 0 0 {name=p5 lab=ib_reg}
 C {devices/iopin.sym} -500 -600 0 0 {name=p6 lab=vp}
 C {devices/ipin.sym} -500 -580 0 0 {name=p7 lab=pg}
 T {Core} -400 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M3 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=M3 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vs}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=pg}
-C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=vn}
+C {devices/lab_pin.sym} 20 -370 0 1 {name=l3 lab=p3m}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l4 lab=vs}
-T {1:1 mirror, W/L 2 keeps weak inversion} 60 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=M4 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {1:1 mirror, W/L 2 keeps weak inversion, 512 um2 for matching} 60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -400 0 0 {name=M4 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l5 lab=vs}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l6 lab=vp}
-C {devices/lab_pin.sym} 420 -370 0 1 {name=l7 lab=vp}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=l7 lab=p4m}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l8 lab=vs}
 T {diode, matches M3} 460 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -200 0 0 {name=M1 W=16 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 20 -230 0 1 {name=l9 lab=vn}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l10 lab=vn}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l11 lab=gnd}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l12 lab=gnd}
-T {unit, W/L 1 for weak inversion at 10 nA} 60 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -200 0 0 {name=M2 W=4 L=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X
+T {unit, W/L 1 for weak inversion at 10 nA, 256 um2 for matching} 60 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -200 0 0 {name=M2 W=16 L=16 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 20 530 0 1 {name=l28 lab=gnd}
 C {devices/lab_pin.sym} 20 500 0 1 {name=l29 lab=gnd}
 T {unit copy, clears kick once running, then carries no current} 60 480 0 0 0.2 0.2 {}
 T {Sinks} 700 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=M5 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 300 0 0 {name=M5 W=16 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,8 +86,8 @@ C {devices/lab_pin.sym} 820 270 0 1 {name=l30 lab=ib_tmr}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l31 lab=vn}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l32 lab=gnd}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l33 lab=gnd}
-T {unit, 10 nA} 860 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 300 0 0 {name=M6 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {copy of M1, 10 nA} 860 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 300 0 0 {name=M6 W=16 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,13 +95,42 @@ C {devices/lab_pin.sym} 1120 270 0 1 {name=l34 lab=ib_res}
 C {devices/lab_pin.sym} 1080 300 0 0 {name=l35 lab=vn}
 C {devices/lab_pin.sym} 1120 330 0 1 {name=l36 lab=gnd}
 C {devices/lab_pin.sym} 1120 300 0 1 {name=l37 lab=gnd}
-T {unit, 10 nA} 1160 280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 300 0 0 {name=M7 W=4 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+T {copy of M1, 10 nA} 1160 280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 300 0 0 {name=M7 W=16 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 270 0 1 {name=l38 lab=ib_reg}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=l38 lab=m7d}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l39 lab=vn}
 C {devices/lab_pin.sym} 1420 330 0 1 {name=l40 lab=gnd}
 C {devices/lab_pin.sym} 1420 300 0 1 {name=l41 lab=gnd}
-T {unit, 10 nA} 1460 280 0 0 0.2 0.2 {}
+T {copy of M1, 10 nA; its mismatch moves the VS flags} 1460 280 0 0 0.2 0.2 {}
+T {Self-cascodes} -400 -620 0 0 0.3 0.3 {}
+T {Each mirror device has a wide device stacked on it with the same gate. The pair acts as one device of high output resistance, so the mirrors keep their ratio as VS rises, at no cost in headroom.} -400 -590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=M3c W=64 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 20 -370 20 -330 {lab=p3m}
+N 20 -270 20 -230 {lab=vn}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l101 lab=pg}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l102 lab=vs}
+T {W/L 32 times that of M3: holds M3 near 0.12 V of drain voltage} 60 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -300 0 0 {name=M4c W=64 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 420 -370 420 -330 {lab=p4m}
+N 420 -270 420 -230 {lab=vp}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l103 lab=vp}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l104 lab=vs}
+T {matches M3c} 460 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 200 0 0 {name=M7c W=128 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+N 1420 230 1420 270 {lab=m7d}
+C {devices/lab_pin.sym} 1420 170 0 1 {name=l105 lab=ib_reg}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l106 lab=vn}
+C {devices/lab_pin.sym} 1420 200 0 1 {name=l107 lab=gnd}
+T {W/L 32 times that of M7; ib_reg feeds the VS flags, which need it flat with VS} 1460 180 0 0 0.2 0.2 {}

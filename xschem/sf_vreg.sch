@@ -14,7 +14,7 @@ C {devices/opin.sym} -700 -800 0 0 {name=p6 lab=por_n}
 C {devices/opin.sym} -700 -780 0 0 {name=p7 lab=vs_cal}
 C {devices/opin.sym} -700 -760 0 0 {name=p8 lab=vs_high}
 T {Bias from the reference} -600 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -600 0 0 {name=M1 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -600 0 0 {name=M1 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} -480 -630 0 1 {name=l1 lab=vs}
 C {devices/lab_pin.sym} -520 -600 0 0 {name=l2 lab=ib_reg}
 C {devices/lab_pin.sym} -480 -570 0 1 {name=l3 lab=ib_reg}
 C {devices/lab_pin.sym} -480 -600 0 1 {name=l4 lab=vs}
-T {receives ib_reg, matches the reference mirror} -440 -620 0 0 0.2 0.2 {}
+T {receives ib_reg; large, as its mismatch moves the VS flags} -440 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -600 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -226,140 +226,65 @@ C {devices/lab_pin.sym} 1280 350 0 0 {name=l92 lab=por}
 C {devices/lab_pin.sym} 1320 380 0 1 {name=l93 lab=gnd}
 C {devices/lab_pin.sym} 1320 350 0 1 {name=l94 lab=gnd}
 T {minimum size} 1360 330 0 0 0.2 0.2 {}
-T {vs_cal detector} -600 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 750 0 0 {name=Mcal1 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {VS flags} -600 620 0 0 0.3 0.3 {}
+T {One divider serves both flags. A flag that trips shorts a segment at the top of the divider, which raises both taps and gives hysteresis.} -600 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 750 0 0 {name=Rhigh_hyst L=2913 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 750 0 0 {name=l201 lab=gnd}
+T {vs_high hysteresis} -460 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 850 0 0 {name=Rcal_hyst L=3000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 850 0 0 {name=l202 lab=gnd}
+T {vs_cal hysteresis} -460 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 950 0 0 {name=Rtop L=49302 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 950 0 0 {name=l203 lab=gnd}
+T {about 91 MOhm in all, 27 nA at VS 2.5 V} -460 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 1050 0 0 {name=Rmid L=19745 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 1050 0 0 {name=l204 lab=gnd}
+T {vs_cal rises near 3.05 V} -460 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 1150 0 0 {name=Rbot L=28040 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -520 1150 0 0 {name=l205 lab=gnd}
+T {vs_high rises near 5.25 V} -460 1140 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -500 720 0 1 {name=l206 lab=vs}
+N -500 780 -500 820 {lab=hyst_a}
+N -500 880 -500 920 {lab=hyst_b}
+N -500 980 -500 1020 {lab=tap_cal}
+N -500 1080 -500 1120 {lab=tap_high}
+C {devices/lab_pin.sym} -500 1180 0 1 {name=l207 lab=gnd}
+C {devices/lab_pin.sym} -500 1000 0 1 {name=l208 lab=tap_cal}
+C {devices/lab_pin.sym} -500 1100 0 1 {name=l209 lab=tap_high}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -180 750 0 0 {name=Mhigh_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 720 0 1 {name=l95 lab=vs}
-C {devices/lab_pin.sym} -520 750 0 0 {name=l96 lab=cal_1}
-C {devices/lab_pin.sym} -480 780 0 1 {name=l97 lab=cal_1}
-C {devices/lab_pin.sym} -480 750 0 1 {name=l98 lab=vs}
-T {long diode in its own well} -440 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 900 0 0 {name=Mcal2 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+N -500 720 -160 720 {lab=vs}
+N -500 780 -160 780 {lab=hyst_a}
+C {devices/lab_pin.sym} -160 750 0 1 {name=l210 lab=vs}
+C {devices/lab_pin.sym} -200 750 0 0 {name=l211 lab=trip_high}
+T {minimum size; trip sits at VS until the flag trips} -120 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -180 850 0 0 {name=Mcal_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 870 0 1 {name=l99 lab=cal_1}
-C {devices/lab_pin.sym} -520 900 0 0 {name=l100 lab=cal_tap}
-C {devices/lab_pin.sym} -480 930 0 1 {name=l101 lab=cal_tap}
-C {devices/lab_pin.sym} -480 900 0 1 {name=l102 lab=cal_1}
-T {long diode in its own well} -440 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 1050 0 0 {name=Mcal_sink W=0.5 L=8 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 1020 0 1 {name=l103 lab=cal_tap}
-C {devices/lab_pin.sym} -520 1050 0 0 {name=l104 lab=nb}
-C {devices/lab_pin.sym} -480 1080 0 1 {name=l105 lab=gnd}
-C {devices/lab_pin.sym} -480 1050 0 1 {name=l106 lab=gnd}
-T {1 x 10 nA sink, flows only above the trip} -440 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -200 750 0 0 {name=Mcal_load W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 720 0 1 {name=l107 lab=vs}
-C {devices/lab_pin.sym} -220 750 0 0 {name=l108 lab=ib_reg}
-C {devices/lab_pin.sym} -180 780 0 1 {name=l109 lab=cal_trip}
-C {devices/lab_pin.sym} -180 750 0 1 {name=l110 lab=vs}
-T {10 nA load} -140 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -200 900 0 0 {name=Mcal_gain W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -180 870 0 1 {name=l111 lab=cal_trip}
-C {devices/lab_pin.sym} -220 900 0 0 {name=l112 lab=cal_tap}
-C {devices/lab_pin.sym} -180 930 0 1 {name=l113 lab=gnd}
-C {devices/lab_pin.sym} -180 900 0 1 {name=l114 lab=gnd}
-T {adds one NMOS threshold} -140 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 100 750 0 0 {name=Mcal_outp W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 720 0 1 {name=l115 lab=vdd18}
-C {devices/lab_pin.sym} 80 750 0 0 {name=l116 lab=cal_trip}
-C {devices/lab_pin.sym} 120 780 0 1 {name=l117 lab=vs_cal}
-C {devices/lab_pin.sym} 120 750 0 1 {name=l118 lab=vdd18}
-T {down-shift to vdd18} 160 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 900 0 0 {name=Mcal_outn W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 120 870 0 1 {name=l119 lab=vs_cal}
-C {devices/lab_pin.sym} 80 900 0 0 {name=l120 lab=cal_trip}
-C {devices/lab_pin.sym} 120 930 0 1 {name=l121 lab=gnd}
-C {devices/lab_pin.sym} 120 900 0 1 {name=l122 lab=gnd}
-T {minimum size} 160 880 0 0 0.2 0.2 {}
-T {vs_high detector} 600 650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 750 0 0 {name=Mhigh1 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 720 0 1 {name=l123 lab=vs}
-C {devices/lab_pin.sym} 680 750 0 0 {name=l124 lab=high_1}
-C {devices/lab_pin.sym} 720 780 0 1 {name=l125 lab=high_1}
-C {devices/lab_pin.sym} 720 750 0 1 {name=l126 lab=vs}
-T {narrowest, longest diode, own well; at 50 nA it sits near the zero-TC point, so the trip spreads little over corners} 760 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 900 0 0 {name=Mhigh2 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 870 0 1 {name=l127 lab=high_1}
-C {devices/lab_pin.sym} 680 900 0 0 {name=l128 lab=high_2}
-C {devices/lab_pin.sym} 720 930 0 1 {name=l129 lab=high_2}
-C {devices/lab_pin.sym} 720 900 0 1 {name=l130 lab=high_1}
-T {narrowest, longest diode, own well; at 50 nA it sits near the zero-TC point, so the trip spreads little over corners} 760 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 1050 0 0 {name=Mhigh3 W=0.42 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 1020 0 1 {name=l131 lab=high_2}
-C {devices/lab_pin.sym} 680 1050 0 0 {name=l132 lab=high_tap}
-C {devices/lab_pin.sym} 720 1080 0 1 {name=l133 lab=high_tap}
-C {devices/lab_pin.sym} 720 1050 0 1 {name=l134 lab=high_2}
-T {narrowest, longest diode, own well; at 50 nA it sits near the zero-TC point, so the trip spreads little over corners} 760 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 1200 0 0 {name=Mhigh_sink W=0.5 L=8 nf=1 mult=10 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 720 1170 0 1 {name=l135 lab=high_tap}
-C {devices/lab_pin.sym} 680 1200 0 0 {name=l136 lab=nb}
-C {devices/lab_pin.sym} 720 1230 0 1 {name=l137 lab=gnd}
-C {devices/lab_pin.sym} 720 1200 0 1 {name=l138 lab=gnd}
-T {5 x 10 nA sink, flows only above the trip} 760 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 750 0 0 {name=Mhigh_load W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 720 0 1 {name=l139 lab=vs}
-C {devices/lab_pin.sym} 980 750 0 0 {name=l140 lab=ib_reg}
-C {devices/lab_pin.sym} 1020 780 0 1 {name=l141 lab=high_trip}
-C {devices/lab_pin.sym} 1020 750 0 1 {name=l142 lab=vs}
-T {10 nA load} 1060 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 900 0 0 {name=Mhigh_gain W=0.42 L=20 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 870 0 1 {name=l143 lab=high_trip}
-C {devices/lab_pin.sym} 980 900 0 0 {name=l144 lab=high_tap}
-C {devices/lab_pin.sym} 1020 930 0 1 {name=l145 lab=gnd}
-C {devices/lab_pin.sym} 1020 900 0 1 {name=l146 lab=gnd}
-T {adds one NMOS threshold} 1060 880 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 750 0 0 {name=Mhigh_outp W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 720 0 1 {name=l147 lab=vdd18}
-C {devices/lab_pin.sym} 1280 750 0 0 {name=l148 lab=high_trip}
-C {devices/lab_pin.sym} 1320 780 0 1 {name=l149 lab=vs_high}
-C {devices/lab_pin.sym} 1320 750 0 1 {name=l150 lab=vdd18}
-T {down-shift to vdd18} 1360 730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 900 0 0 {name=Mhigh_outn W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 870 0 1 {name=l151 lab=vs_high}
-C {devices/lab_pin.sym} 1280 900 0 0 {name=l152 lab=high_trip}
-C {devices/lab_pin.sym} 1320 930 0 1 {name=l153 lab=gnd}
-C {devices/lab_pin.sym} 1320 900 0 1 {name=l154 lab=gnd}
-T {minimum size} 1360 880 0 0 0.2 0.2 {}
+N -500 820 -160 820 {lab=hyst_a}
+N -500 880 -160 880 {lab=hyst_b}
+C {devices/lab_pin.sym} -160 850 0 1 {name=l212 lab=vs}
+C {devices/lab_pin.sym} -200 850 0 0 {name=l213 lab=trip_cal}
+T {minimum size} -120 840 0 0 0.2 0.2 {}
+C {xschem/sf_vsdet.sym} 400 850 0 0 {name=xcal}
+C {devices/lab_pin.sym} 320 780 0 0 {name=l214 lab=vs}
+C {devices/lab_pin.sym} 320 800 0 0 {name=l215 lab=gnd}
+C {devices/lab_pin.sym} 320 820 0 0 {name=l216 lab=vdd18}
+C {devices/lab_pin.sym} 320 840 0 0 {name=l217 lab=ib_reg}
+C {devices/lab_pin.sym} 320 860 0 0 {name=l218 lab=nb}
+C {devices/lab_pin.sym} 320 880 0 0 {name=l219 lab=tap_cal}
+C {devices/lab_pin.sym} 320 900 0 0 {name=l220 lab=trip_cal}
+C {devices/lab_pin.sym} 320 920 0 0 {name=l221 lab=vs_cal}
+C {xschem/sf_vsdet.sym} 400 1150 0 0 {name=xhigh}
+C {devices/lab_pin.sym} 320 1080 0 0 {name=l222 lab=vs}
+C {devices/lab_pin.sym} 320 1100 0 0 {name=l223 lab=gnd}
+C {devices/lab_pin.sym} 320 1120 0 0 {name=l224 lab=vdd18}
+C {devices/lab_pin.sym} 320 1140 0 0 {name=l225 lab=ib_reg}
+C {devices/lab_pin.sym} 320 1160 0 0 {name=l226 lab=nb}
+C {devices/lab_pin.sym} 320 1180 0 0 {name=l227 lab=tap_high}
+C {devices/lab_pin.sym} 320 1200 0 0 {name=l228 lab=trip_high}
+C {devices/lab_pin.sym} 320 1220 0 0 {name=l229 lab=vs_high}
+T {the same detector for both flags; its threshold moves little over the corners} 500 820 0 0 0.2 0.2 {}

@@ -8,26 +8,24 @@
 .include $ROOT/benches/board.spice
 
 * ---------------------------------------------------------------- forced latches
-* Set and reset node of each level-shifter latch in the matrix. Each pair is
-* pulled towards set through 100 kOhm while VS comes up and released at
-* t_release, once VS has reached the shunt. The pull beats the latch's own
-* devices at low VS, so the latches power up set, and the POR and then the
-* enables must take them back.
+* Set and reset node of each level-shifter latch in the matrix. A bench current
+* pushes each latch towards set while VS comes up and stops at t_release, once
+* VS has reached the shunt. It outweighs the latch's keeper and leak at low VS,
+* so the latches power up set, and the POR and then the enables must hold the
+* switches open against it.
 .param t_release = 25m
-.subckt latch_force set reset vs hold
-sset     vs     set    hold   0      swforce
-sreset   reset  0      hold   0      swforce
+.param i_force   = 200n
+.subckt latch_force set reset vs
+iset     vs     set    pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
+ireset   reset  0      pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
 .ends latch_force
 
-xforce_sa1 xtop.xmat.x_sa1 xtop.xmat.xb_sa1 vs hold latch_force
-xforce_sa2 xtop.xmat.x_sa2 xtop.xmat.xb_sa2 vs hold latch_force
-xforce_sb1 xtop.xmat.x_sb1 xtop.xmat.xb_sb1 vs hold latch_force
-xforce_sb2 xtop.xmat.x_sb2 xtop.xmat.xb_sb2 vs hold latch_force
-xforce_sc1 xtop.xmat.x_sc1 xtop.xmat.xb_sc1 vs hold latch_force
-xforce_sc2 xtop.xmat.x_sc2 xtop.xmat.xb_sc2 vs hold latch_force
-
-vhold    hold   0      pwl(0 1 {t_release} 1 {t_release + 1u} 0)
-.model swforce sw(vt=0.5 vh=0.1 ron=100k roff=1e12)
+xforce_sa1 xtop.xmat.x_sa1 xtop.xmat.xb_sa1 vs latch_force
+xforce_sa2 xtop.xmat.x_sa2 xtop.xmat.xb_sa2 vs latch_force
+xforce_sb1 xtop.xmat.x_sb1 xtop.xmat.xb_sb1 vs latch_force
+xforce_sb2 xtop.xmat.x_sb2 xtop.xmat.xb_sb2 vs latch_force
+xforce_sc1 xtop.xmat.x_sc1 xtop.xmat.xb_sc1 vs latch_force
+xforce_sc2 xtop.xmat.x_sc2 xtop.xmat.xb_sc2 vs latch_force
 
 * ---------------------------------------------------------------- transducer
 ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
@@ -36,12 +34,13 @@ cp       pz_p   pz_n   32n
 rp       pz_p   pz_n   1meg
 
 * ---------------------------------------------------------------- store and load
-* The node's shunt holds VS just below the corner's supply.
+* The node's shunt holds VS just below the corner's supply. It is a behavioural
+* exponential rather than a diode, whose saturation current would move by
+* decades between 0 and 70 C: 1 uA at 50 mV below {vdd}, ten times more every
+* 23 mV, so 40 uA of transducer current stops 13 mV short of it.
 cs       vs     0      10n
 rload    vs     0      2meg
-dshunt   vs     shunt  dclamp
-vshunt   shunt  0      {vdd - 0.01}
-.model dclamp d(is=1e-12 n=0.02)
+bshunt   vs     0      i = 1u * exp(min((v(vs) - {vdd} + 50m) / 10m, 30))
 
 * ---------------------------------------------------------------- flip loop
 xl1      lx_a   lx_b   board_inductor l=47u r=10 srf=12meg
@@ -61,7 +60,7 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 .option method=gear
 .control
 set num_threads=1
-save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1) v(xtop.por_n)
 tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
@@ -69,7 +68,7 @@ meas tran vs_top max v(vs)
 echo vs_max_v = $&vs_top
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vpn active v(vs)
+wrdata startup.dat vpn active v(vs) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1) v(xtop.por_n)
 .endc
 
 .end

@@ -57,18 +57,31 @@ rci0     ci0    0      10k
 xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
+.csparam t_release_s = {t_release}
 .option method=gear
 .control
 set num_threads=1
-save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1) v(xtop.por_n)
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1)
 tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 meas tran vs_top max v(vs)
 echo vs_max_v = $&vs_top
+
+* latch sa1, set side minus reset side: held set, then reset by the POR
+let latch = v(xtop.xmat.x_sa1) - v(xtop.xmat.xb_sa1)
+let held_from = t_release_s - 5m
+let held_to = t_release_s - 0.1m
+let free_from = t_release_s + 2m
+let free_to = t_release_s + 3m
+meas tran latch_held avg latch from=$&held_from to=$&held_to
+meas tran latch_free avg latch from=$&free_from to=$&free_to
+echo latch_sa1_held_v = $&latch_held
+echo latch_sa1_released_v = $&latch_free
+
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vpn active v(vs) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1) v(xtop.por_n)
+wrdata startup.dat vpn active v(vs)
 .endc
 
 .end

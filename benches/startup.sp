@@ -1,11 +1,31 @@
 * Scuttle-Flip cold start from an empty 10 nF store
 * ------------------------------------------------------------------------------
 * startup.sp
-* Cold start with every switch latch set on
+* Cold start with every switch latch forced on
 * ------------------------------------------------------------------------------
 
 .include $ROOT/spice/sf_top.spice
 .include $ROOT/benches/board.spice
+
+* ---------------------------------------------------------------- forced latches
+* Set and reset node of each level-shifter latch in the matrix. A bench current
+* pushes each latch towards set while VS comes up and stops at t_release, once
+* VS has reached the shunt. It outweighs the latch's keeper and leak at low VS,
+* so the latches power up set, and the POR and then the enables must hold the
+* switches open against it.
+.param t_release = 25m
+.param i_force   = 200n
+.subckt latch_force set reset vs
+iset     vs     set    pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
+ireset   reset  0      pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
+.ends latch_force
+
+xforce_sa1 xtop.xmat.x_sa1 xtop.xmat.xb_sa1 vs latch_force
+xforce_sa2 xtop.xmat.x_sa2 xtop.xmat.xb_sa2 vs latch_force
+xforce_sb1 xtop.xmat.x_sb1 xtop.xmat.xb_sb1 vs latch_force
+xforce_sb2 xtop.xmat.x_sb2 xtop.xmat.xb_sb2 vs latch_force
+xforce_sc1 xtop.xmat.x_sc1 xtop.xmat.xb_sc1 vs latch_force
+xforce_sc2 xtop.xmat.x_sc2 xtop.xmat.xb_sc2 vs latch_force
 
 * ---------------------------------------------------------------- transducer
 ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
@@ -14,8 +34,13 @@ cp       pz_p   pz_n   32n
 rp       pz_p   pz_n   1meg
 
 * ---------------------------------------------------------------- store and load
+* The node's shunt holds VS just below the corner's supply. It is a behavioural
+* exponential rather than a diode, whose saturation current would move by
+* decades between 0 and 70 C: 1 uA at 50 mV below {vdd}, ten times more every
+* 23 mV, so 40 uA of transducer current stops 13 mV short of it.
 cs       vs     0      10n
 rload    vs     0      2meg
+bshunt   vs     0      i = 1u * exp(min((v(vs) - {vdd} + 50m) / 10m, 30))
 
 * ---------------------------------------------------------------- flip loop
 xl1      lx_a   lx_b   board_inductor l=47u r=10 srf=12meg
@@ -32,22 +57,28 @@ rci0     ci0    0      10k
 xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
-* Every level-shifter latch starts on, so that only the hold-off circuits
-* keep the switches open while VS comes up.
-.ic v(xtop.xmat.x_sa1)=0.7 v(xtop.xmat.xb_sa1)=0
-.ic v(xtop.xmat.x_sa2)=0.7 v(xtop.xmat.xb_sa2)=0
-.ic v(xtop.xmat.x_sb1)=0.7 v(xtop.xmat.xb_sb1)=0
-.ic v(xtop.xmat.x_sb2)=0.7 v(xtop.xmat.xb_sb2)=0
-.ic v(xtop.xmat.x_sc1)=0.7 v(xtop.xmat.xb_sc1)=0
-.ic v(xtop.xmat.x_sc2)=0.7 v(xtop.xmat.xb_sc2)=0
-
+.csparam t_release_s = {t_release}
 .option method=gear
 .control
 set num_threads=1
-tran 10n 55m 0 20u uic
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1)
+tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
-meas tran vs_max_v max v(vs)
+meas tran vs_top max v(vs)
+echo vs_max_v = $&vs_top
+
+* latch sa1, set side minus reset side: held set, then reset by the POR
+let latch = v(xtop.xmat.x_sa1) - v(xtop.xmat.xb_sa1)
+let held_from = t_release_s - 5m
+let held_to = t_release_s - 0.1m
+let free_from = t_release_s + 2m
+let free_to = t_release_s + 3m
+meas tran latch_held avg latch from=$&held_from to=$&held_to
+meas tran latch_free avg latch from=$&free_from to=$&free_to
+echo latch_sa1_held_v = $&latch_held
+echo latch_sa1_released_v = $&latch_free
+
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vpn active v(vs)

@@ -39,8 +39,9 @@ proc sfh::srf {inductance} {
 # 10 ms. CB is held at vb_start by a bench switch until VS is up, because a
 # CB charged before VS exists would discharge through the switch wells.
 # A restart (restart = {vpn phase}) begins with VS up, VPN and CB set by
-# .ic, and the source at the given phase in degrees.
-proc sfh::board {inductance resistance vb_start code {restart {}}} {
+# .ic, and the source at the given phase in degrees. VS is held at the
+# corner's supply unless vs is given.
+proc sfh::board {inductance resistance vb_start code {restart {}} {vs {}}} {
     variable ip_amp
     variable frequency
     variable cp
@@ -50,7 +51,9 @@ proc sfh::board {inductance resistance vb_start code {restart {}}} {
     variable r_hold
     variable ramp
     variable release
-    set vs [sfb::env SIGNOFF_VDD]
+    if {$vs eq {}} {
+        set vs [sfb::env SIGNOFF_VDD]
+    }
     set phase 0
     if {$restart ne {}} {
         lassign $restart vpn phase
@@ -291,9 +294,9 @@ proc sfh::delivered {table flip} {
 # ---------------------------------------------------------------- calibration from reset
 # CB starts empty, as at wake-up, and five flips give the five decisions.
 # The waveform holds the code and cal_done, and the given vectors.
-proc sfh::calibrate {tag inductance resistance vectors} {
+proc sfh::calibrate {tag inductance resistance vectors {vs {}}} {
     set text [sfb::preamble "$tag calibration from reset"]
-    append text [sfh::board $inductance $resistance 0 {}]
+    append text [sfh::board $inductance $resistance 0 {} {} $vs]
     append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors]]
     sfb::write_deck $tag $text
     sfb::run $tag

@@ -27,6 +27,9 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # sf_ref is drawn around a sub-sheet so that its loop can be opened in a bench
 $(BUILD)/xschem/sf_ref.spice: xschem/sf_ref_core.sch xschem/sf_ref_core.sym
 
+# sf_matrix draws one driver six times and one bootstrap three times
+$(BUILD)/xschem/sf_matrix.spice: xschem/sf_drv.sch xschem/sf_drv.sym xschem/sf_boot.sch xschem/sf_boot.sym
+
 clean:
 	rm -rf $(BUILD)
 

@@ -195,8 +195,8 @@ C {devices/iopin.sym} -400 -520 0 0 {name=p2 lab=gnd}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=on}
 C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=s}
 C {devices/opin.sym} -200 -160 0 1 {name=p5 lab=g}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l17 lab=gd}
-C {devices/lab_pin.sym} -200 -220 0 0 {name=l18 lab=bb}
-C {devices/lab_pin.sym} -200 -200 0 0 {name=l19 lab=bt}
+C {devices/lab_pin.sym} -200 -200 0 0 {name=l17 lab=bt}
+C {devices/lab_pin.sym} -200 -180 0 0 {name=l18 lab=gd}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l19 lab=bb}
 C {devices/lab_pin.sym} -200 -120 0 0 {name=l20 lab=off}
 C {devices/lab_pin.sym} -200 -260 0 0 {name=l21 lab=z}

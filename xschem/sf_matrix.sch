@@ -406,13 +406,13 @@ C {devices/ipin.sym} -200 -480 0 0 {name=p15 lab=en_sc1}
 C {devices/ipin.sym} -200 -540 0 0 {name=p16 lab=en_sc2}
 C {devices/opin.sym} -200 200 0 1 {name=p17 lab=sns_p}
 C {devices/opin.sym} -200 220 0 1 {name=p18 lab=sns_n}
-C {devices/lab_pin.sym} -200 -360 0 0 {name=l52 lab=drv_sb1}
-C {devices/lab_pin.sym} -200 -500 0 0 {name=l53 lab=g_sc1}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l54 lab=drv_sa1}
-C {devices/lab_pin.sym} -200 -320 0 0 {name=l55 lab=g_sa2}
+C {devices/lab_pin.sym} -200 -320 0 0 {name=l52 lab=g_sa2}
+C {devices/lab_pin.sym} -200 -360 0 0 {name=l53 lab=drv_sb1}
+C {devices/lab_pin.sym} -200 -280 0 0 {name=l54 lab=drv_sa2}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l55 lab=g_sa1}
 C {devices/lab_pin.sym} -200 -460 0 0 {name=l56 lab=g_sb2}
-C {devices/lab_pin.sym} -200 -560 0 0 {name=l57 lab=g_sc2}
-C {devices/lab_pin.sym} -200 -220 0 0 {name=l58 lab=g_sa1}
-C {devices/lab_pin.sym} -200 -280 0 0 {name=l59 lab=drv_sa2}
-C {devices/lab_pin.sym} -200 -400 0 0 {name=l60 lab=g_sb1}
-C {devices/lab_pin.sym} -200 -120 0 0 {name=l61 lab=por}
+C {devices/lab_pin.sym} -200 -400 0 0 {name=l57 lab=g_sb1}
+C {devices/lab_pin.sym} -200 -180 0 0 {name=l58 lab=drv_sa1}
+C {devices/lab_pin.sym} -200 -500 0 0 {name=l59 lab=g_sc1}
+C {devices/lab_pin.sym} -200 -120 0 0 {name=l60 lab=por}
+C {devices/lab_pin.sym} -200 -560 0 0 {name=l61 lab=g_sc2}

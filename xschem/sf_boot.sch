@@ -46,8 +46,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {recharges the top plate
-in the 50 ns tick; nwell
-on bt, the highest node} 1285 -28 0 0 0.15 0.15 {}
+within a 50 ns tick;
+nwell on bt, the highest
+node} 1285 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1260 -30 0 1 {name=l9 lab=vs}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 0 0 0 {name=MNB W=20 L=0.5 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,8 +70,8 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {top plate to the switch
-gate, about 1 ns into 2
-pF} 2185 -28 0 0 0.15 0.15 {}
+gate while on; nwell on
+bt} 2185 -28 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2440 0 0 0 {name=MPZ W=2 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -195,8 +196,8 @@ C {devices/iopin.sym} -400 -520 0 0 {name=p2 lab=gnd}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=on}
 C {devices/iopin.sym} -200 -240 0 0 {name=p4 lab=s}
 C {devices/opin.sym} -200 -160 0 1 {name=p5 lab=g}
-C {devices/lab_pin.sym} -200 -200 0 0 {name=l17 lab=bt}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l18 lab=gd}
-C {devices/lab_pin.sym} -200 -220 0 0 {name=l19 lab=bb}
-C {devices/lab_pin.sym} -200 -120 0 0 {name=l20 lab=off}
-C {devices/lab_pin.sym} -200 -260 0 0 {name=l21 lab=z}
+C {devices/lab_pin.sym} -200 -180 0 0 {name=l17 lab=gd}
+C {devices/lab_pin.sym} -200 -200 0 0 {name=l18 lab=bt}
+C {devices/lab_pin.sym} -200 -260 0 0 {name=l19 lab=z}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l20 lab=bb}
+C {devices/lab_pin.sym} -200 -120 0 0 {name=l21 lab=off}

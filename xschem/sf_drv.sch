@@ -112,9 +112,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {weak on purpose: a 10 to
-40 ns turn-on lets the
-low side drain the
-charge that the gate
+30 ns turn-on lets the
+rectifier low side drain
+the charge that the gate
 pushes into the pads} 3685 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3660 -30 0 1 {name=l27 lab=vs}
 C {devices/lab_pin.sym} 3660 0 0 1 {name=l28 lab=vs}
@@ -194,7 +194,7 @@ C {devices/ipin.sym} -200 -200 0 0 {name=p4 lab=por_n}
 C {devices/ipin.sym} -200 -220 0 0 {name=p5 lab=por}
 C {devices/ipin.sym} -200 -140 0 0 {name=p6 lab=en}
 C {devices/opin.sym} -200 -260 0 1 {name=p7 lab=drv}
-C {devices/lab_pin.sym} -200 -160 0 0 {name=l31 lab=xb}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l32 lab=x}
-C {devices/lab_pin.sym} -200 -240 0 0 {name=l33 lab=y}
-C {devices/lab_pin.sym} -200 -120 0 0 {name=l34 lab=enb}
+C {devices/lab_pin.sym} -200 -180 0 0 {name=l31 lab=x}
+C {devices/lab_pin.sym} -200 -120 0 0 {name=l32 lab=enb}
+C {devices/lab_pin.sym} -200 -160 0 0 {name=l33 lab=xb}
+C {devices/lab_pin.sym} -200 -240 0 0 {name=l34 lab=y}

@@ -38,11 +38,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {bootstrapped NMOS in
-place of the TG: VS of
-drive from any terminal
-voltage, 4 ohm at mid-
-rail at VS 2.0 V, ss,
-where the TG had 374 ohm} 1785 -28 0 0 0.15 0.15 {}
+place of the TG: 0.86 VS
+of drive at any terminal
+voltage, 6.6 ohm at mid-
+rail at VS 2.0 V, ss, 0
+C, where the TG had 374
+ohm; 2.3 ohm at VS 4 V,
+tt} 1785 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1760 0 0 1 {name=l11 lab=gnd}
 C {devices/capa.sym} 2040 0 0 0 {name=CG_sa1 value=150f m=1}
 T {gate wire across the
@@ -60,11 +62,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {bootstrapped NMOS in
-place of the TG: VS of
-drive from any terminal
-voltage, 4 ohm at mid-
-rail at VS 2.0 V, ss,
-where the TG had 374 ohm} 3185 -28 0 0 0.15 0.15 {}
+place of the TG: 0.86 VS
+of drive at any terminal
+voltage, 6.6 ohm at mid-
+rail at VS 2.0 V, ss, 0
+C, where the TG had 374
+ohm; 2.3 ohm at VS 4 V,
+tt} 3185 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3160 0 0 1 {name=l18 lab=gnd}
 C {devices/capa.sym} 3440 0 0 0 {name=CG_sa2 value=150f m=1}
 T {gate wire across the
@@ -82,11 +86,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {bootstrapped NMOS in
-place of the TG: VS of
-drive from any terminal
-voltage, 4 ohm at mid-
-rail at VS 2.0 V, ss,
-where the TG had 374 ohm} 4585 -28 0 0 0.15 0.15 {}
+place of the TG: 0.86 VS
+of drive at any terminal
+voltage, 6.6 ohm at mid-
+rail at VS 2.0 V, ss, 0
+C, where the TG had 374
+ohm; 2.3 ohm at VS 4 V,
+tt} 4585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4560 0 0 1 {name=l25 lab=gnd}
 C {devices/capa.sym} 4840 0 0 0 {name=CG_sb1 value=150f m=1}
 T {gate wire across the
@@ -100,8 +106,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5540 0 0 0 {name=MSN_sb2 W=1000 L=0.5 nf=50 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {1000 um for about 4 ohm
-at VS/3, VS 4 V} 5585 -28 0 0 0.15 0.15 {}
+T {1000 um for 2.7 ohm at
+VS/3, VS 4 V, tt} 5585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5560 0 0 1 {name=l30 lab=gnd}
 C {devices/capa.sym} 5840 0 0 0 {name=CG_sb2 value=150f m=1}
 T {gate wire across the
@@ -115,8 +121,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 6540 0 0 0 {name=MSN_sc1 W=600 L=0.5 nf=30 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {600 um for about 3.3 ohm
-near ground, VS 4 V} 6585 -28 0 0 0.15 0.15 {}
+T {600 um for 3.0 ohm near
+ground, VS 4 V, tt} 6585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6560 0 0 1 {name=l35 lab=gnd}
 C {devices/capa.sym} 6840 0 0 0 {name=CG_sc1 value=150f m=1}
 T {gate wire across the
@@ -130,8 +136,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7540 0 0 0 {name=MSN_sc2 W=600 L=0.5 nf=30 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {600 um for about 3.3 ohm
-near ground, VS 4 V} 7585 -28 0 0 0.15 0.15 {}
+T {600 um for 3.0 ohm near
+ground, VS 4 V, tt} 7585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 7560 0 0 1 {name=l40 lab=gnd}
 C {devices/capa.sym} 7840 0 0 0 {name=CG_sc2 value=150f m=1}
 T {gate wire across the
@@ -406,13 +412,13 @@ C {devices/ipin.sym} -200 -480 0 0 {name=p15 lab=en_sc1}
 C {devices/ipin.sym} -200 -540 0 0 {name=p16 lab=en_sc2}
 C {devices/opin.sym} -200 200 0 1 {name=p17 lab=sns_p}
 C {devices/opin.sym} -200 220 0 1 {name=p18 lab=sns_n}
-C {devices/lab_pin.sym} -200 -320 0 0 {name=l52 lab=g_sa2}
-C {devices/lab_pin.sym} -200 -360 0 0 {name=l53 lab=drv_sb1}
-C {devices/lab_pin.sym} -200 -280 0 0 {name=l54 lab=drv_sa2}
-C {devices/lab_pin.sym} -200 -220 0 0 {name=l55 lab=g_sa1}
-C {devices/lab_pin.sym} -200 -460 0 0 {name=l56 lab=g_sb2}
+C {devices/lab_pin.sym} -200 -220 0 0 {name=l52 lab=g_sa1}
+C {devices/lab_pin.sym} -200 -180 0 0 {name=l53 lab=drv_sa1}
+C {devices/lab_pin.sym} -200 -320 0 0 {name=l54 lab=g_sa2}
+C {devices/lab_pin.sym} -200 -500 0 0 {name=l55 lab=g_sc1}
+C {devices/lab_pin.sym} -200 -120 0 0 {name=l56 lab=por}
 C {devices/lab_pin.sym} -200 -400 0 0 {name=l57 lab=g_sb1}
-C {devices/lab_pin.sym} -200 -180 0 0 {name=l58 lab=drv_sa1}
-C {devices/lab_pin.sym} -200 -500 0 0 {name=l59 lab=g_sc1}
-C {devices/lab_pin.sym} -200 -120 0 0 {name=l60 lab=por}
-C {devices/lab_pin.sym} -200 -560 0 0 {name=l61 lab=g_sc2}
+C {devices/lab_pin.sym} -200 -560 0 0 {name=l58 lab=g_sc2}
+C {devices/lab_pin.sym} -200 -360 0 0 {name=l59 lab=drv_sb1}
+C {devices/lab_pin.sym} -200 -280 0 0 {name=l60 lab=drv_sa2}
+C {devices/lab_pin.sym} -200 -460 0 0 {name=l61 lab=g_sb2}

@@ -60,8 +60,13 @@ proc sfh::board {inductance resistance vb_start code {restart {}} {vs {}}} {
     }
 
     set text "\n* ---------------------------------------------------------------- board\n"
+    # A node reaches a supply above 4.0 V from below, so a restart there
+    # raises VS from 4.0 V over its first millisecond; the VS flags, which
+    # have hysteresis, then start from the state that they have at 4.0 V.
     if {$restart eq {}} {
         append text "vhold     vsrc  0      pwl(0 0 $ramp $vs)\n"
+    } elseif {$vs > 4.0} {
+        append text "vhold     vsrc  0      pwl(0 4.0 1e-3 $vs)\n"
     } else {
         append text "vhold     vsrc  0      $vs\n"
     }

@@ -9,7 +9,7 @@ set out    [file join $root build records]
 set doc    [file join $root doc corners.rst]
 
 set crossing_corners {ss_cold ff_hot_low ss_rc_low ff_rc_high}
-set crossing_benches {ref_loop ref_start vreg cmp_start rect timer rescmp quiescent}
+set crossing_benches {ref_loop ref_start vreg cmp_start rect rescmp quiescent}
 set sweep_corners    {tt ss_cold ff_hot}
 
 # ---------------------------------------------------------------- runs
@@ -99,7 +99,7 @@ proc write_section {name text} {
 
 proc crossings {} {
     global crossing_corners crossing_benches
-    simulate crossings $crossing_benches $crossing_corners -j 8
+    simulate crossings $crossing_benches $crossing_corners -j 3
     set table [figures crossings]
     set rows {}
     foreach bench [lsort [dict keys $table]] {

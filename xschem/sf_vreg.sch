@@ -4,287 +4,440 @@ K {}
 V {}
 S {}
 E {}
-T {* ------------------------------------------------------------------------------\n* sf_vreg.sch\n* Logic supply, power-on reset and VS flags\n* ------------------------------------------------------------------------------} -600 -900 0 0 0.3 0.3 {}
-C {devices/iopin.sym} -700 -900 0 0 {name=p1 lab=vs}
-C {devices/iopin.sym} -700 -880 0 0 {name=p2 lab=gnd}
-C {devices/iopin.sym} -700 -860 0 0 {name=p3 lab=ib_reg}
-C {devices/opin.sym} -700 -840 0 0 {name=p4 lab=vdd18}
-C {devices/opin.sym} -700 -820 0 0 {name=p5 lab=rst_n}
-C {devices/opin.sym} -700 -800 0 0 {name=p6 lab=por_n}
-C {devices/opin.sym} -700 -780 0 0 {name=p7 lab=vs_cal}
-C {devices/opin.sym} -700 -760 0 0 {name=p8 lab=vs_high}
-T {Bias from the reference} -600 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -600 0 0 {name=M1 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+T {------------------------------------------------------------
+sf_vreg.sch
+Logic supply, power-on reset and VS flags
+------------------------------------------------------------} -900 -1400 0 0 0.4 0.4 {}
+C {devices/iopin.sym} -900 -1000 0 1 {name=p1 lab=vs}
+C {devices/iopin.sym} -900 -200 0 1 {name=p2 lab=gnd}
+C {devices/iopin.sym} -900 -800 0 1 {name=p3 lab=ib_reg}
+C {devices/opin.sym} 500 -600 0 0 {name=p4 lab=vdd18}
+C {devices/opin.sym} 2560 -650 0 0 {name=p5 lab=rst_n}
+C {devices/opin.sym} 2060 -320 0 0 {name=p6 lab=por_n}
+C {devices/opin.sym} 460 640 0 0 {name=p7 lab=vs_cal}
+C {devices/opin.sym} 460 940 0 0 {name=p8 lab=vs_high}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -880 0 0 {name=M1 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 -630 0 1 {name=l1 lab=vs}
-C {devices/lab_pin.sym} -520 -600 0 0 {name=l2 lab=ib_reg}
-C {devices/lab_pin.sym} -480 -570 0 1 {name=l3 lab=ib_reg}
-C {devices/lab_pin.sym} -480 -600 0 1 {name=l4 lab=vs}
-T {receives ib_reg; large, as its mismatch moves the VS flags} -440 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -600 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -880 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 -630 0 1 {name=l5 lab=vs}
-C {devices/lab_pin.sym} -120 -600 0 0 {name=l6 lab=ib_reg}
-C {devices/lab_pin.sym} -80 -570 0 1 {name=l7 lab=vg}
-C {devices/lab_pin.sym} -80 -600 0 1 {name=l8 lab=vs}
-T {10 nA into the gate stack} -40 -620 0 0 0.2 0.2 {}
-T {Logic supply} -600 -450 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} -100 -350 0 0 {name=M3 W=40 L=2 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_05v0_nvt.sym} -300 -700 0 0 {name=M3 W=40 L=2 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 -380 0 1 {name=l9 lab=vg}
-C {devices/lab_pin.sym} -120 -350 0 0 {name=l10 lab=vg}
-C {devices/lab_pin.sym} -80 -320 0 1 {name=l11 lab=stack}
-C {devices/lab_pin.sym} -80 -350 0 1 {name=l12 lab=gnd}
-T {diode matched to M4, wide for headroom at low VS} -40 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_05v0_nvt.sym} 300 -350 0 0 {name=M4 W=40 L=2 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 100 -700 0 0 {name=M4 W=40 L=2 nf=1 mult=1 model=nfet_05v0_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -380 0 1 {name=l13 lab=vs}
-C {devices/lab_pin.sym} 280 -350 0 0 {name=l14 lab=vg}
-C {devices/lab_pin.sym} 320 -320 0 1 {name=l15 lab=vdd18}
-C {devices/lab_pin.sym} 320 -350 0 1 {name=l16 lab=gnd}
-T {follower, size of M3, density matched at the bleed} 360 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 -200 0 0 {name=M5 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -580 0 0 {name=M5 W=0.5 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 -230 0 1 {name=l17 lab=stack}
-C {devices/lab_pin.sym} -120 -200 0 0 {name=l18 lab=nb}
-C {devices/lab_pin.sym} -80 -170 0 1 {name=l19 lab=nb}
-C {devices/lab_pin.sym} -80 -200 0 1 {name=l20 lab=stack}
-T {long diode in its own well, with M6 sets 1.8 V} -40 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 -50 0 0 {name=M6 W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -300 -400 0 0 {name=M6 W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 -80 0 1 {name=l21 lab=nb}
-C {devices/lab_pin.sym} -120 -50 0 0 {name=l22 lab=nb}
-C {devices/lab_pin.sym} -80 -20 0 1 {name=l23 lab=gnd}
-C {devices/lab_pin.sym} -80 -50 0 1 {name=l24 lab=gnd}
-T {diode, also the NMOS bias nb} -40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -50 0 0 {name=M7 W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -400 0 0 {name=M7 W=1 L=8 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 -80 0 1 {name=l25 lab=vdd18}
-C {devices/lab_pin.sym} 280 -50 0 0 {name=l26 lab=nb}
-C {devices/lab_pin.sym} 320 -20 0 1 {name=l27 lab=gnd}
-C {devices/lab_pin.sym} 320 -50 0 1 {name=l28 lab=gnd}
-T {bleed, copy of M6, sets the follower density} 360 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -250 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
-C {devices/lab_pin.sym} 100 -280 0 1 {name=l29 lab=vg}
-C {devices/lab_pin.sym} 100 -220 0 1 {name=l30 lab=gnd}
-T {holds vg against VS coupling through M4 on fast ramps} 140 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
-C {devices/lab_pin.sym} 600 -130 0 1 {name=l31 lab=vdd18}
-C {devices/lab_pin.sym} 600 -70 0 1 {name=l32 lab=gnd}
-T {36 pF for logic edges; the follower carries the timer burst} 640 -120 0 0 0.2 0.2 {}
-T {Power-on reset} -600 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 200 0 0 {name=M8 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -720 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -880 0 0 {name=M8 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 170 0 1 {name=l33 lab=vs}
-C {devices/lab_pin.sym} -520 200 0 0 {name=l34 lab=ib_reg}
-C {devices/lab_pin.sym} -480 230 0 1 {name=l35 lab=ref_ok}
-C {devices/lab_pin.sym} -480 200 0 1 {name=l36 lab=vs}
-T {high once ib_reg flows} -440 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -500 350 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -400 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -480 320 0 1 {name=l37 lab=ref_ok}
-C {devices/lab_pin.sym} -520 350 0 0 {name=l38 lab=gnd}
-C {devices/lab_pin.sym} -480 380 0 1 {name=l39 lab=gnd}
-C {devices/lab_pin.sym} -480 350 0 1 {name=l40 lab=gnd}
-T {off-state leakage holds ref_ok low without bias} -440 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 350 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} -300 320 0 1 {name=l41 lab=ref_ok}
-C {devices/lab_pin.sym} -300 380 0 1 {name=l42 lab=gnd}
-T {against coupling from fast VS ramps} -260 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -100 200 0 0 {name=M10 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -560 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -880 0 0 {name=M10 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 170 0 1 {name=l43 lab=vs}
-C {devices/lab_pin.sym} -120 200 0 0 {name=l44 lab=ib_reg}
-C {devices/lab_pin.sym} -80 230 0 1 {name=l45 lab=vdd_low}
-C {devices/lab_pin.sym} -80 200 0 1 {name=l46 lab=vs}
-T {10 nA load of the vdd18 sensor} -40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 350 0 0 {name=M11 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -580 0 0 {name=M11 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 320 0 1 {name=l47 lab=vdd_low}
-C {devices/lab_pin.sym} -120 350 0 0 {name=l48 lab=vdd18}
-C {devices/lab_pin.sym} -80 380 0 1 {name=l49 lab=sense}
-C {devices/lab_pin.sym} -80 350 0 1 {name=l50 lab=gnd}
-T {wide, trips vdd18 near 1.35 V with M12} -40 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} -100 500 0 0 {name=M12 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 -400 0 0 {name=M12 W=8 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} -80 470 0 1 {name=l51 lab=sense}
-C {devices/lab_pin.sym} -120 500 0 0 {name=l52 lab=sense}
-C {devices/lab_pin.sym} -80 530 0 1 {name=l53 lab=gnd}
-C {devices/lab_pin.sym} -80 500 0 1 {name=l54 lab=gnd}
-T {diode, raises the trip point of M11} -40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 200 0 0 {name=M13 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -880 0 0 {name=M13 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 170 0 1 {name=l55 lab=vs}
-C {devices/lab_pin.sym} 280 200 0 0 {name=l56 lab=ref_ok}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l57 lab=ref_bad}
-C {devices/lab_pin.sym} 320 200 0 1 {name=l58 lab=vs}
-T {long L limits crowbar on slow edges} 360 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 350 0 0 {name=M14 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 -400 0 0 {name=M14 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 320 320 0 1 {name=l59 lab=ref_bad}
-C {devices/lab_pin.sym} 280 350 0 0 {name=l60 lab=ref_ok}
-C {devices/lab_pin.sym} 320 380 0 1 {name=l61 lab=gnd}
-C {devices/lab_pin.sym} 320 350 0 1 {name=l62 lab=gnd}
-T {minimum width, long L} 360 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 150 0 0 {name=M15 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 -880 0 0 {name=M15 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 120 0 1 {name=l63 lab=vs}
-C {devices/lab_pin.sym} 580 150 0 0 {name=l64 lab=ref_bad}
-C {devices/lab_pin.sym} 620 180 0 1 {name=l65 lab=nor_mid}
-C {devices/lab_pin.sym} 620 150 0 1 {name=l66 lab=vs}
-T {NOR of ref_bad and vdd_low} 660 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 250 0 0 {name=M16 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1440 -760 0 1 {name=M16 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 220 0 1 {name=l67 lab=nor_mid}
-C {devices/lab_pin.sym} 580 250 0 0 {name=l68 lab=vdd_low}
-C {devices/lab_pin.sym} 620 280 0 1 {name=l69 lab=por_n}
-C {devices/lab_pin.sym} 620 250 0 1 {name=l70 lab=vs}
-T {minimum width, long L} 660 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 400 0 0 {name=M17 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 -400 0 0 {name=M17 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 370 0 1 {name=l71 lab=por_n}
-C {devices/lab_pin.sym} 580 400 0 0 {name=l72 lab=ref_bad}
-C {devices/lab_pin.sym} 620 430 0 1 {name=l73 lab=gnd}
-C {devices/lab_pin.sym} 620 400 0 1 {name=l74 lab=gnd}
-T {minimum width, long L} 660 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 400 0 0 {name=M18 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1540 -400 0 1 {name=M18 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 370 0 1 {name=l75 lab=por_n}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l76 lab=vdd_low}
-C {devices/lab_pin.sym} 820 430 0 1 {name=l77 lab=gnd}
-C {devices/lab_pin.sym} 820 400 0 1 {name=l78 lab=gnd}
-T {minimum width, long L} 860 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1000 200 0 0 {name=M19 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 -880 0 0 {name=M19 W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 170 0 1 {name=l79 lab=vs}
-C {devices/lab_pin.sym} 980 200 0 0 {name=l80 lab=por_n}
-C {devices/lab_pin.sym} 1020 230 0 1 {name=l81 lab=por}
-C {devices/lab_pin.sym} 1020 200 0 1 {name=l82 lab=vs}
-T {VS-domain inverter, long L} 1060 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 350 0 0 {name=M20 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 -400 0 0 {name=M20 W=0.42 L=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1020 320 0 1 {name=l83 lab=por}
-C {devices/lab_pin.sym} 980 350 0 0 {name=l84 lab=por_n}
-C {devices/lab_pin.sym} 1020 380 0 1 {name=l85 lab=gnd}
-C {devices/lab_pin.sym} 1020 350 0 1 {name=l86 lab=gnd}
-T {VS-domain inverter, long L} 1060 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 200 0 0 {name=M21 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 -880 0 0 {name=M21 W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l87 lab=vdd18}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=l88 lab=por}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l89 lab=rst_n}
-C {devices/lab_pin.sym} 1320 200 0 1 {name=l90 lab=vdd18}
-T {thick oxide, its gate swings to VS} 1360 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 350 0 0 {name=M22 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 -400 0 0 {name=M22 W=0.42 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1320 320 0 1 {name=l91 lab=rst_n}
-C {devices/lab_pin.sym} 1280 350 0 0 {name=l92 lab=por}
-C {devices/lab_pin.sym} 1320 380 0 1 {name=l93 lab=gnd}
-C {devices/lab_pin.sym} 1320 350 0 1 {name=l94 lab=gnd}
-T {minimum size} 1360 330 0 0 0.2 0.2 {}
-T {VS flags} -600 620 0 0 0.3 0.3 {}
-T {One divider serves both flags. A flag that trips shorts a segment at the top of the divider, which raises both taps and gives hysteresis.} -600 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 750 0 0 {name=Rhigh_hyst L=2913 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -520 750 0 0 {name=l201 lab=gnd}
-T {vs_high hysteresis} -460 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 850 0 0 {name=Rcal_hyst L=3000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -520 850 0 0 {name=l202 lab=gnd}
-T {vs_cal hysteresis} -460 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 950 0 0 {name=Rtop L=49302 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -520 950 0 0 {name=l203 lab=gnd}
-T {about 91 MOhm in all, 27 nA at VS 2.5 V} -460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 1050 0 0 {name=Rmid L=19745 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -520 1050 0 0 {name=l204 lab=gnd}
-T {vs_cal rises near 3.05 V} -460 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 1150 0 0 {name=Rbot L=28040 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} -520 1150 0 0 {name=l205 lab=gnd}
-T {vs_high rises near 5.25 V} -460 1140 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -500 720 0 1 {name=l206 lab=vs}
-N -500 780 -500 820 {lab=hyst_a}
-N -500 880 -500 920 {lab=hyst_b}
-N -500 980 -500 1020 {lab=tap_cal}
-N -500 1080 -500 1120 {lab=tap_high}
-C {devices/lab_pin.sym} -500 1180 0 1 {name=l207 lab=gnd}
-C {devices/lab_pin.sym} -500 1000 0 1 {name=l208 lab=tap_cal}
-C {devices/lab_pin.sym} -500 1100 0 1 {name=l209 lab=tap_high}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -180 750 0 0 {name=Mhigh_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 200 0 0 {name=Rhigh_hyst L=2913 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 320 0 0 {name=Rcal_hyst L=3000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 470 0 0 {name=Rtop L=49302 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 760 0 0 {name=Rmid L=19745 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 920 0 0 {name=Rbot L=28040 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 200 0 1 {name=Mhigh_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -500 720 -160 720 {lab=vs}
-N -500 780 -160 780 {lab=hyst_a}
-C {devices/lab_pin.sym} -160 750 0 1 {name=l210 lab=vs}
-C {devices/lab_pin.sym} -200 750 0 0 {name=l211 lab=trip_high}
-T {minimum size; trip sits at VS until the flag trips} -120 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -180 850 0 0 {name=Mcal_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 320 0 1 {name=Mcal_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-N -500 820 -160 820 {lab=hyst_a}
-N -500 880 -160 880 {lab=hyst_b}
-C {devices/lab_pin.sym} -160 850 0 1 {name=l212 lab=vs}
-C {devices/lab_pin.sym} -200 850 0 0 {name=l213 lab=trip_cal}
-T {minimum size} -120 840 0 0 0.2 0.2 {}
-C {xschem/sf_vsdet.sym} 400 850 0 0 {name=xcal}
-C {devices/lab_pin.sym} 320 780 0 0 {name=l214 lab=vs}
-C {devices/lab_pin.sym} 320 800 0 0 {name=l215 lab=gnd}
-C {devices/lab_pin.sym} 320 820 0 0 {name=l216 lab=vdd18}
-C {devices/lab_pin.sym} 320 840 0 0 {name=l217 lab=ib_reg}
-C {devices/lab_pin.sym} 320 860 0 0 {name=l218 lab=nb}
-C {devices/lab_pin.sym} 320 880 0 0 {name=l219 lab=tap_cal}
-C {devices/lab_pin.sym} 320 900 0 0 {name=l220 lab=trip_cal}
-C {devices/lab_pin.sym} 320 920 0 0 {name=l221 lab=vs_cal}
-C {xschem/sf_vsdet.sym} 400 1150 0 0 {name=xhigh}
-C {devices/lab_pin.sym} 320 1080 0 0 {name=l222 lab=vs}
-C {devices/lab_pin.sym} 320 1100 0 0 {name=l223 lab=gnd}
-C {devices/lab_pin.sym} 320 1120 0 0 {name=l224 lab=vdd18}
-C {devices/lab_pin.sym} 320 1140 0 0 {name=l225 lab=ib_reg}
-C {devices/lab_pin.sym} 320 1160 0 0 {name=l226 lab=nb}
-C {devices/lab_pin.sym} 320 1180 0 0 {name=l227 lab=tap_high}
-C {devices/lab_pin.sym} 320 1200 0 0 {name=l228 lab=trip_high}
-C {devices/lab_pin.sym} 320 1220 0 0 {name=l229 lab=vs_high}
-T {the same detector for both flags; its threshold moves little over the corners} 500 820 0 0 0.2 0.2 {}
+C {xschem/sf_vsdet.sym} 300 510 0 0 {name=xcal}
+C {xschem/sf_vsdet.sym} 300 810 0 0 {name=xhigh}
+T {Bias from the reference} -800 -1140 0 0 0.3 0.3 {}
+T {receives ib_reg; large,
+as its mismatch moves
+the VS flags} -540 -810 0 0 0.2 0.2 {}
+T {10 nA into the gate stack} -160 -900 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -580 -880 0 1 {name=l1 lab=vs}
+C {devices/lab_pin.sym} -280 -880 0 1 {name=l2 lab=vs}
+T {Logic supply} -100 -1140 0 0 0.3 0.3 {}
+T {diode matched to M4, wide for headroom
+at low VS} -200 -690 0 0 0.2 0.2 {}
+T {long diode in its own well, with M6 sets
+1.8 V} -200 -570 0 0 0.2 0.2 {}
+T {diode, also the NMOS bias nb} -200 -390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 -700 0 1 {name=l3 lab=gnd}
+C {devices/lab_pin.sym} -280 -640 0 0 {name=l4 lab=stack}
+C {devices/lab_pin.sym} -280 -400 0 1 {name=l5 lab=gnd}
+C {devices/lab_pin.sym} -280 -500 0 0 {name=l6 lab=nb}
+T {follower, size of M3, density
+matched at the bleed} 140 -790 0 0 0.2 0.2 {}
+T {bleed, copy of M6, sets
+the follower density} 140 -360 0 0 0.2 0.2 {}
+T {holds vg against VS
+coupling through M4 on
+fast ramps} -200 -880 0 0 0.2 0.2 {}
+T {36 pF for logic edges;
+the follower carries the
+timer burst} 340 -480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -200 -790 0 1 {name=l7 lab=vg}
+C {devices/lab_pin.sym} -120 -690 0 1 {name=l8 lab=gnd}
+C {devices/lab_pin.sym} 120 -700 0 1 {name=l9 lab=gnd}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=l10 lab=gnd}
+T {Power-on reset} 700 -1140 0 0 0.3 0.3 {}
+T {high once ib_reg
+flows} 940 -900 0 0 0.2 0.2 {}
+T {off-state leakage
+holds ref_ok low
+without bias} 940 -360 0 0 0.2 0.2 {}
+T {against coupling
+from fast VS ramps} 960 -520 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 820 -880 0 1 {name=l11 lab=vs}
+C {devices/lab_pin.sym} 780 -880 0 0 {name=l12 lab=ib_reg}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l13 lab=gnd}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l14 lab=gnd}
+C {devices/lab_pin.sym} 880 -650 0 1 {name=l15 lab=ref_ok}
+T {long L limits
+crowbar on slow
+edges} 1240 -900 0 0 0.2 0.2 {}
+T {minimum width, long
+L} 1240 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -880 0 1 {name=l16 lab=vs}
+C {devices/lab_pin.sym} 1120 -400 0 1 {name=l17 lab=gnd}
+C {devices/lab_pin.sym} 1120 -700 0 1 {name=l18 lab=ref_bad}
+T {NOR of ref_bad
+and vdd_low} 1540 -900 0 0 0.2 0.2 {}
+T {minimum width,
+long L} 1500 -780 0 0 0.2 0.2 {}
+T {minimum width,
+long L} 1460 -340 0 0 0.2 0.2 {}
+T {minimum width,
+long L} 1580 -340 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 -880 0 1 {name=l19 lab=vs}
+C {devices/lab_pin.sym} 1420 -820 0 0 {name=l20 lab=nor_mid}
+C {devices/lab_pin.sym} 1420 -760 0 0 {name=l21 lab=vs}
+C {devices/lab_pin.sym} 1420 -400 0 1 {name=l22 lab=gnd}
+C {devices/lab_pin.sym} 1520 -400 0 0 {name=l23 lab=gnd}
+T {10 nA load of the
+vdd18 sensor} 1940 -900 0 0 0.2 0.2 {}
+T {wide, trips vdd18
+near 1.35 V with M12} 1940 -600 0 0 0.2 0.2 {}
+T {diode, raises the
+trip point of M11} 1940 -360 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 -880 0 1 {name=l24 lab=vs}
+C {devices/lab_pin.sym} 1780 -880 0 0 {name=l25 lab=ib_reg}
+C {devices/lab_pin.sym} 1820 -820 0 1 {name=l26 lab=vdd_low}
+C {devices/lab_pin.sym} 1780 -580 0 0 {name=l27 lab=vdd18}
+C {devices/lab_pin.sym} 1820 -580 0 1 {name=l28 lab=gnd}
+C {devices/lab_pin.sym} 1820 -490 0 1 {name=l29 lab=sense}
+C {devices/lab_pin.sym} 1820 -400 0 1 {name=l30 lab=gnd}
+T {VS-domain inverter,
+long L} 2240 -900 0 0 0.2 0.2 {}
+T {VS-domain inverter,
+long L} 2240 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2120 -880 0 1 {name=l31 lab=vs}
+C {devices/lab_pin.sym} 2120 -400 0 1 {name=l32 lab=gnd}
+C {devices/lab_pin.sym} 2120 -700 0 1 {name=l33 lab=por}
+T {thick oxide, its
+gate swings to VS} 2540 -900 0 0 0.2 0.2 {}
+T {minimum size} 2540 -420 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 -940 0 1 {name=l34 lab=vdd18}
+C {devices/lab_pin.sym} 2420 -880 0 1 {name=l35 lab=vdd18}
+C {devices/lab_pin.sym} 2420 -400 0 1 {name=l36 lab=gnd}
+T {VS flags} -800 0 0 0 0.3 0.3 {}
+T {One divider serves both flags. A flag that trips shorts a segment at the top of the
+divider, which raises both taps and gives hysteresis.} -800 40 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -700 100 0 0 {name=l37 lab=vs}
+C {devices/lab_pin.sym} -700 1050 0 0 {name=l38 lab=gnd}
+C {devices/lab_pin.sym} -520 200 0 0 {name=l39 lab=gnd}
+C {devices/lab_pin.sym} -520 320 0 0 {name=l40 lab=gnd}
+C {devices/lab_pin.sym} -520 470 0 0 {name=l41 lab=gnd}
+C {devices/lab_pin.sym} -520 760 0 0 {name=l42 lab=gnd}
+C {devices/lab_pin.sym} -520 920 0 0 {name=l43 lab=gnd}
+T {vs_high hysteresis} -720 170 0 0 0.2 0.2 {}
+T {vs_cal hysteresis} -720 290 0 0 0.2 0.2 {}
+T {about 91
+MOhm in all,
+27 nA at VS
+2.5 V} -720 420 0 0 0.2 0.2 {}
+T {vs_cal rises
+near 3.05 V} -720 720 0 0 0.2 0.2 {}
+T {vs_high
+rises near
+5.25 V} -720 880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -500 640 0 0 {name=l44 lab=tap_cal}
+C {devices/lab_pin.sym} -500 870 0 0 {name=l45 lab=tap_high}
+T {minimum size; trip sits at VS
+until the flag trips} -220 130 0 0 0.2 0.2 {}
+T {minimum size} -220 330 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -280 200 0 0 {name=l46 lab=vs}
+C {devices/lab_pin.sym} -280 320 0 0 {name=l47 lab=vs}
+C {devices/lab_pin.sym} 220 440 0 0 {name=l48 lab=vs}
+C {devices/lab_pin.sym} 220 460 0 0 {name=l49 lab=gnd}
+C {devices/lab_pin.sym} 220 480 0 0 {name=l50 lab=vdd18}
+C {devices/lab_pin.sym} 220 500 0 0 {name=l51 lab=ib_reg}
+C {devices/lab_pin.sym} 220 740 0 0 {name=l52 lab=vs}
+C {devices/lab_pin.sym} 220 760 0 0 {name=l53 lab=gnd}
+C {devices/lab_pin.sym} 220 780 0 0 {name=l54 lab=vdd18}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l55 lab=ib_reg}
+C {devices/lab_pin.sym} -40 560 0 1 {name=l56 lab=trip_cal}
+C {devices/lab_pin.sym} -40 860 0 1 {name=l57 lab=trip_high}
+T {the same detector for both
+flags; its threshold moves
+little over the corners} 420 440 0 0 0.2 0.2 {}
+N -900 -1000 -580 -1000 {lab=vs}
+N -580 -1000 -280 -1000 {lab=vs}
+N -280 -1000 120 -1000 {lab=vs}
+N 120 -1000 820 -1000 {lab=vs}
+N 820 -1000 1120 -1000 {lab=vs}
+N 1120 -1000 1420 -1000 {lab=vs}
+N 1420 -1000 1820 -1000 {lab=vs}
+N 1820 -1000 2120 -1000 {lab=vs}
+N 2120 -1000 2700 -1000 {lab=vs}
+N -900 -200 -280 -200 {lab=gnd}
+N -280 -200 120 -200 {lab=gnd}
+N 120 -200 300 -200 {lab=gnd}
+N 300 -200 820 -200 {lab=gnd}
+N 820 -200 940 -200 {lab=gnd}
+N 940 -200 1120 -200 {lab=gnd}
+N 1120 -200 1420 -200 {lab=gnd}
+N 1420 -200 1520 -200 {lab=gnd}
+N 1520 -200 1820 -200 {lab=gnd}
+N 1820 -200 2120 -200 {lab=gnd}
+N 2120 -200 2420 -200 {lab=gnd}
+N 2420 -200 2700 -200 {lab=gnd}
+N -580 -1000 -580 -910 {lab=vs}
+N -280 -1000 -280 -910 {lab=vs}
+N -580 -850 -580 -800 {lab=ib_reg}
+N -660 -800 -580 -800 {lab=ib_reg}
+N -660 -880 -660 -800 {lab=ib_reg}
+N -660 -880 -620 -880 {lab=ib_reg}
+N -900 -800 -660 -800 {lab=ib_reg}
+N -580 -800 -360 -800 {lab=ib_reg}
+N -360 -880 -360 -800 {lab=ib_reg}
+N -360 -880 -320 -880 {lab=ib_reg}
+N -280 -850 -280 -790 {lab=vg}
+N -280 -790 -280 -760 {lab=vg}
+N -280 -760 -280 -730 {lab=vg}
+N -340 -760 -280 -760 {lab=vg}
+N -340 -760 -340 -700 {lab=vg}
+N -340 -700 -320 -700 {lab=vg}
+N -280 -670 -280 -640 {lab=stack}
+N -280 -640 -280 -610 {lab=stack}
+N -280 -580 -240 -580 {lab=stack}
+N -240 -640 -240 -580 {lab=stack}
+N -280 -640 -240 -640 {lab=stack}
+N -280 -550 -280 -530 {lab=nb}
+N -280 -530 -280 -500 {lab=nb}
+N -280 -500 -280 -470 {lab=nb}
+N -280 -470 -280 -430 {lab=nb}
+N -340 -530 -280 -530 {lab=nb}
+N -340 -580 -340 -530 {lab=nb}
+N -340 -580 -320 -580 {lab=nb}
+N -340 -470 -280 -470 {lab=nb}
+N -340 -470 -340 -400 {lab=nb}
+N -340 -400 -320 -400 {lab=nb}
+N -280 -370 -280 -200 {lab=gnd}
+N -280 -790 -200 -790 {lab=vg}
+N -200 -790 -120 -790 {lab=vg}
+N -120 -790 40 -790 {lab=vg}
+N 40 -790 40 -700 {lab=vg}
+N 40 -700 80 -700 {lab=vg}
+N -120 -790 -120 -750 {lab=vg}
+N 120 -1000 120 -730 {lab=vs}
+N 120 -670 120 -600 {lab=vdd18}
+N 120 -600 120 -430 {lab=vdd18}
+N 120 -370 120 -200 {lab=gnd}
+N -280 -500 40 -500 {lab=nb}
+N 40 -500 40 -400 {lab=nb}
+N 40 -400 80 -400 {lab=nb}
+N 120 -600 300 -600 {lab=vdd18}
+N 300 -600 300 -530 {lab=vdd18}
+N 300 -470 300 -200 {lab=gnd}
+N 300 -600 500 -600 {lab=vdd18}
+N 820 -1000 820 -910 {lab=vs}
+N 820 -850 820 -650 {lab=ref_ok}
+N 820 -650 820 -430 {lab=ref_ok}
+N 820 -370 820 -200 {lab=gnd}
+N 820 -650 880 -650 {lab=ref_ok}
+N 880 -650 940 -650 {lab=ref_ok}
+N 940 -650 1060 -650 {lab=ref_ok}
+N 940 -650 940 -590 {lab=ref_ok}
+N 940 -530 940 -200 {lab=gnd}
+N 1120 -1000 1120 -910 {lab=vs}
+N 1120 -370 1120 -200 {lab=gnd}
+N 1060 -880 1080 -880 {lab=ref_ok}
+N 1060 -880 1060 -650 {lab=ref_ok}
+N 1060 -650 1060 -400 {lab=ref_ok}
+N 1060 -400 1080 -400 {lab=ref_ok}
+N 1120 -850 1120 -700 {lab=ref_bad}
+N 1120 -700 1120 -650 {lab=ref_bad}
+N 1120 -650 1120 -430 {lab=ref_bad}
+N 1420 -1000 1420 -910 {lab=vs}
+N 1420 -850 1420 -820 {lab=nor_mid}
+N 1420 -820 1420 -790 {lab=nor_mid}
+N 1420 -730 1420 -600 {lab=por_n}
+N 1420 -600 1420 -430 {lab=por_n}
+N 1420 -600 1520 -600 {lab=por_n}
+N 1520 -600 1520 -520 {lab=por_n}
+N 1520 -520 1520 -430 {lab=por_n}
+N 1420 -370 1420 -200 {lab=gnd}
+N 1520 -370 1520 -200 {lab=gnd}
+N 1120 -650 1340 -650 {lab=ref_bad}
+N 1340 -880 1380 -880 {lab=ref_bad}
+N 1340 -880 1340 -650 {lab=ref_bad}
+N 1340 -650 1340 -400 {lab=ref_bad}
+N 1340 -400 1380 -400 {lab=ref_bad}
+N 1820 -1000 1820 -910 {lab=vs}
+N 1820 -850 1820 -820 {lab=vdd_low}
+N 1820 -820 1820 -760 {lab=vdd_low}
+N 1820 -760 1820 -610 {lab=vdd_low}
+N 1820 -550 1820 -490 {lab=sense}
+N 1820 -490 1820 -470 {lab=sense}
+N 1820 -470 1820 -430 {lab=sense}
+N 1760 -470 1820 -470 {lab=sense}
+N 1760 -470 1760 -400 {lab=sense}
+N 1760 -400 1780 -400 {lab=sense}
+N 1820 -370 1820 -200 {lab=gnd}
+N 1600 -760 1820 -760 {lab=vdd_low}
+N 1460 -760 1600 -760 {lab=vdd_low}
+N 1600 -760 1600 -400 {lab=vdd_low}
+N 1560 -400 1600 -400 {lab=vdd_low}
+N 1520 -520 1980 -520 {lab=por_n}
+N 1980 -520 2060 -520 {lab=por_n}
+N 1980 -520 1980 -320 {lab=por_n}
+N 1980 -320 2060 -320 {lab=por_n}
+N 2120 -1000 2120 -910 {lab=vs}
+N 2120 -370 2120 -200 {lab=gnd}
+N 2060 -880 2080 -880 {lab=por_n}
+N 2060 -880 2060 -520 {lab=por_n}
+N 2060 -520 2060 -400 {lab=por_n}
+N 2060 -400 2080 -400 {lab=por_n}
+N 2120 -850 2120 -700 {lab=por}
+N 2120 -700 2120 -650 {lab=por}
+N 2120 -650 2120 -430 {lab=por}
+N 2120 -650 2360 -650 {lab=por}
+N 2420 -940 2420 -910 {lab=vdd18}
+N 2420 -370 2420 -200 {lab=gnd}
+N 2360 -880 2380 -880 {lab=por}
+N 2360 -880 2360 -650 {lab=por}
+N 2360 -650 2360 -400 {lab=por}
+N 2360 -400 2380 -400 {lab=por}
+N 2420 -850 2420 -650 {lab=rst_n}
+N 2420 -650 2420 -430 {lab=rst_n}
+N 2420 -650 2560 -650 {lab=rst_n}
+N -700 100 -500 100 {lab=vs}
+N -500 100 -280 100 {lab=vs}
+N -280 100 -200 100 {lab=vs}
+N -700 1050 -500 1050 {lab=gnd}
+N -500 1050 -400 1050 {lab=gnd}
+N -500 100 -500 170 {lab=vs}
+N -500 230 -500 260 {lab=#net1}
+N -500 260 -500 290 {lab=#net1}
+N -500 350 -500 380 {lab=#net2}
+N -500 380 -500 440 {lab=#net2}
+N -500 500 -500 540 {lab=tap_cal}
+N -500 540 -500 640 {lab=tap_cal}
+N -500 640 -500 730 {lab=tap_cal}
+N -500 790 -500 840 {lab=tap_high}
+N -500 840 -500 870 {lab=tap_high}
+N -500 870 -500 890 {lab=tap_high}
+N -500 950 -500 1050 {lab=gnd}
+N -280 100 -280 170 {lab=vs}
+N -280 230 -280 260 {lab=#net1}
+N -500 260 -280 260 {lab=#net1}
+N -280 260 -280 290 {lab=#net1}
+N -280 350 -280 380 {lab=#net2}
+N -500 380 -280 380 {lab=#net2}
+N 120 520 220 520 {lab=nb}
+N -500 540 220 540 {lab=tap_cal}
+N -100 560 -40 560 {lab=trip_cal}
+N -40 560 220 560 {lab=trip_cal}
+N -100 320 -100 560 {lab=trip_cal}
+N -240 320 -100 320 {lab=trip_cal}
+N 160 580 220 580 {lab=vs_cal}
+N 160 580 160 640 {lab=vs_cal}
+N 160 640 460 640 {lab=vs_cal}
+N 120 820 220 820 {lab=nb}
+N -500 840 220 840 {lab=tap_high}
+N -160 860 -40 860 {lab=trip_high}
+N -40 860 220 860 {lab=trip_high}
+N -160 200 -160 860 {lab=trip_high}
+N -240 200 -160 200 {lab=trip_high}
+N 160 880 220 880 {lab=vs_high}
+N 160 880 160 940 {lab=vs_high}
+N 160 940 460 940 {lab=vs_high}
+N 40 -500 180 -500 {lab=nb}
+N 180 -500 180 -100 {lab=nb}
+N 120 -100 180 -100 {lab=nb}
+N 120 -100 120 520 {lab=nb}
+N 120 520 120 820 {lab=nb}

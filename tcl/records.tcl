@@ -97,24 +97,36 @@ proc write_section {name text} {
     close $handle
 }
 
+# The figures that each block's row or review case reads, one line a run
+set crossing_figures {
+    ref_loop  {gain_peak}
+    ref_start {started i_slow_na i_fast_na}
+    vreg      {vdd18_v rst_release_v vs_cal_v vs_high_v vs_high_fall_v iq_bias_na}
+    cmp_start {started loop_mv}
+    rect      {turnoff_ua_p turnoff_ua_n delay_us_p idle_na}
+    rescmp    {trip_low trip_half delay_rise_half_ns delay_fall_half_ns}
+    quiescent {ivs_ua vdd18_v}
+}
+
 proc crossings {} {
-    global crossing_corners crossing_benches
+    global crossing_corners crossing_benches crossing_figures
     simulate crossings $crossing_benches $crossing_corners -j 3
     set table [figures crossings]
     set rows {}
-    foreach bench [lsort [dict keys $table]] {
-        foreach run [lsort [dict keys [dict get $table $bench]]] {
-            dict for {name value} [dict get $table $bench $run] {
-                lappend rows [list $bench $run $name $value]
-            }
-        }
-    }
     foreach bench $crossing_benches {
-        if {![dict exists $table $bench]} {
-            lappend rows [list $bench all "no figure" failed]
+        foreach corner $crossing_corners {
+            set values {}
+            foreach name [dict get $crossing_figures $bench] {
+                set value [figure $table $bench $corner $name]
+                if {$value ne "failed"} {
+                    set value [format %.4g $value]
+                }
+                lappend values "$name $value"
+            }
+            lappend rows [list $bench $corner [join $values ", "]]
         }
     }
-    write_section crossings [rst_table {Bench Run Figure Value} $rows]
+    write_section crossings [rst_table {Bench Corner Figures} $rows]
 }
 
 proc sweeps {} {

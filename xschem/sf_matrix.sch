@@ -193,6 +193,28 @@ C {devices/capa.sym} 10840 0 0 0 {name=CW_pz_n value=300f m=1}
 T {estimated pad and bus to
 the switches} 10885 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 10840 30 0 1 {name=l51 lab=gnd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11500 0 0 0 {name=MPCL_a W=100 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {clamp to VS, off: a step that
+ends with current still flowing
+leaves the inductor no path up
+in the dead time, and an NMOS
+switch has no junction to VS} 11545 -28 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11520 -30 0 1 {name=l62 lab=vs}
+C {devices/lab_pin.sym} 11520 0 0 1 {name=l63 lab=vs}
+C {devices/lab_pin.sym} 11480 0 0 0 {name=l64 lab=vs}
+C {devices/lab_pin.sym} 11520 30 0 1 {name=l65 lab=lx_a}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 11800 0 0 0 {name=MPCL_b W=100 L=0.5 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {the same for lx_b} 11845 -28 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 11820 -30 0 1 {name=l66 lab=vs}
+C {devices/lab_pin.sym} 11820 0 0 1 {name=l67 lab=vs}
+C {devices/lab_pin.sym} 11780 0 0 0 {name=l68 lab=vs}
+C {devices/lab_pin.sym} 11820 30 0 1 {name=l69 lab=lx_b}
 N 920 0 870 0 {lab=por_n}
 N 920 20 860 20 {lab=por}
 N 920 40 850 40 {lab=en_sa1}

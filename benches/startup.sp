@@ -20,12 +20,12 @@ iset     vs     set    pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
 ireset   reset  0      pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
 .ends latch_force
 
-xforce_sa1 xtop.xmat.x_sa1 xtop.xmat.xb_sa1 vs latch_force
-xforce_sa2 xtop.xmat.x_sa2 xtop.xmat.xb_sa2 vs latch_force
-xforce_sb1 xtop.xmat.x_sb1 xtop.xmat.xb_sb1 vs latch_force
-xforce_sb2 xtop.xmat.x_sb2 xtop.xmat.xb_sb2 vs latch_force
-xforce_sc1 xtop.xmat.x_sc1 xtop.xmat.xb_sc1 vs latch_force
-xforce_sc2 xtop.xmat.x_sc2 xtop.xmat.xb_sc2 vs latch_force
+xforce_sa1 xtop.xmat.xdrv_sa1.x xtop.xmat.xdrv_sa1.xb vs latch_force
+xforce_sa2 xtop.xmat.xdrv_sa2.x xtop.xmat.xdrv_sa2.xb vs latch_force
+xforce_sb1 xtop.xmat.xdrv_sb1.x xtop.xmat.xdrv_sb1.xb vs latch_force
+xforce_sb2 xtop.xmat.xdrv_sb2.x xtop.xmat.xdrv_sb2.xb vs latch_force
+xforce_sc1 xtop.xmat.xdrv_sc1.x xtop.xmat.xdrv_sc1.xb vs latch_force
+xforce_sc2 xtop.xmat.xdrv_sc2.x xtop.xmat.xdrv_sc2.xb vs latch_force
 
 * ---------------------------------------------------------------- transducer
 ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
@@ -61,7 +61,7 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 .option method=gear
 .control
 set num_threads=1
-save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.x_sa1) v(xtop.xmat.xb_sa1)
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1.x) v(xtop.xmat.xdrv_sa1.xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
 tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
@@ -69,7 +69,7 @@ meas tran vs_top max v(vs)
 echo vs_max_v = $&vs_top
 
 * latch sa1, set side minus reset side: held set, then reset by the POR
-let latch = v(xtop.xmat.x_sa1) - v(xtop.xmat.xb_sa1)
+let latch = v(xtop.xmat.xdrv_sa1.x) - v(xtop.xmat.xdrv_sa1.xb)
 let held_from = t_release_s - 5m
 let held_to = t_release_s - 0.1m
 let free_from = t_release_s + 2m
@@ -81,7 +81,7 @@ echo latch_sa1_released_v = $&latch_free
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vpn active v(vs)
+wrdata startup.dat vpn active v(vs) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
 .endc
 
 .end

@@ -37,11 +37,29 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    In 2 of 10 mismatch samples at ff_hot the reverse bench saw no flip at
    all (reverse, ff_hot, samples 3 and one other, whole sign-off run). A rerun
    of sample 3 with the flags saved showed vs_high high throughout at VS
-   5.0 V, so every turn-off was refused. The detector trips at 5.14 V at
-   ff_hot without mismatch, and its spread with mismatch reaches below the
-   corner's supply. Not fixed yet: the detector needs a trip point held
-   above 5.05 V over mismatch (a larger stack or a trimmed reference) and
-   hysteresis. The reverse_charge row stays open.
+   5.0 V, so every turn-off was refused. A stack of diodes over a sink
+   spreads too far with mismatch. The flags now come from one poly divider
+   of VS, each compared against the Vgs of a large NMOS plus a drop made by
+   twice the reference current in a resistor matched to the reference's
+   own, which cancels Vgs over the corners to about 0.2 %, with hysteresis
+   by a switch across the top of the divider. Over 10 mismatch samples
+   vs_high rises at 5.08 to 5.41 V at ff_hot and 5.06 to 5.33 V at ss_cold,
+   and falls well above vs_cal (scratch copies of the vreg bench).
+
+1.5 Reference current rose with VS
+   ib_reg went from 9.9 to 15.2 nA between VS 2.3 and 5.6 V (scratch runs
+   at tt), so every threshold made from it followed VS. Channel-length
+   modulation of the mirror devices caused it. Self-cascoded mirrors hold
+   ib_reg at 8.7 to 10.4 nA over the same range (vreg, tt). A stacked
+   cascode tried first cost one Vgs of headroom and moved the reset release
+   to 2.33 V at tt and 2.50 V at ss_cold (vreg), so it was replaced.
+
+1.6 Flag detector output stuck near the inverter threshold
+   vs_cal fell at VS 5.45 V at ff_hot (scratch run of the detector). The
+   trip node only fell to I x Rs, 0.6 to 0.8 V, which the inverter read as
+   high, and the ground-side hysteresis switches were never fully off. A
+   gain stage before the inverter and PMOS hysteresis switches at the top
+   of the divider fixed it (vreg, all three corners).
 
 2. Rectifier
 ============
@@ -61,6 +79,21 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    about 160 us of lag. A strong pull-up with weak feedback in the Schmitt
    stage and a 3.3 kohm pass path, mostly poly, gave 1.8 uA and -11 us
    (rect, tt).
+
+2.3 A flip fired at the rectifier's turn-on
+   In mismatch samples 1 and 6 of the reverse bench at tt the half-cycle
+   delivered 0.07 and 0.007 nC instead of about 171 nC, and the row read
+   14.3 % and 3146 % (whole sign-off run of the first circuit). At turn-on
+   VPN sat at VS + 50 mV, the current into CS turned negative, and a flip
+   started 2 us later. The Schmitt inverter drove the pass gate directly
+   through long pull-downs, and the hysteresis switch was gated by that same
+   slow gate, so the hysteresis engaged only once the gate had fallen below
+   about 1 V, and off_p fell again meanwhile. The Schmitt output now drives
+   the hysteresis switch and a two-inverter gate driver, so the hysteresis
+   holds within nanoseconds, and the logic arms a side only if its switch
+   still conducts one timer period after it turned on. Samples 1 and 6 then
+   read 0.40 % and 0.39 % (scratch copies of the reverse deck, tt); the
+   logic test cases turn_on_glitch and turn_on_chatter cover the rule.
 
 3. Flip timing
 ==============
@@ -118,10 +151,60 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    it stays below the threshold, and the comparator keeps setting the latch,
    until the latch has resolved.
 
-4. Benches
+4. Switch matrix
+================
+
+4.1 Mid-rail switches starved at VS 2.0 V
+   At VS 2.0 V, ss, 0 C every reverse sample flipped 2.006 V to -0.751 V,
+   37.5 % (reverse, ss_cold, whole sign-off run of the first circuit). The
+   transmission gates of sa1, sa2 and sb1 pass nodes near 0.63 VS, where
+   the NMOS is off under body bias and the PMOS has about its threshold of
+   drive: 374 ohm in a scratch DC run at 1.26 V, against 4.0 ohm for an
+   NMOS whose gate is held at the node plus VS. The three switches are now
+   single NMOS with bootstrapped gates, 6.6 ohm at mid-rail at VS 2.0 V, ss,
+   0 C and 2.3 ohm at VS 4.0 V, tt (scratch DC runs), and the matrix alone
+   flips 71.6 % at VS 2.0 V and 79.0 % at 4.0 V (matrix_flip, ss_cold and
+   tt, schematic).
+
+4.2 Bootstrapped gate held half on
+   The off gate of sa2 sat at 1.6 V and shorted lx_a, so sa1 read 221 ohm
+   (scratch DC run, tt, VS 4.0). The charging PMOS and the top-plate switch
+   held the gate up against the discharge cascode while a device gated by
+   the switch gate kept the top-plate switch on. A pull-up gated by the off
+   signal now overpowers it while off; sa1 reads 2.27 ohm.
+
+4.3 Transducer terminal overshoot at flip start
+   pz_p reached VS + 0.88 V, 5.88 V on off gates, at the start of a flip
+   (matrix_flip, ff_hot, VS 5.0). The sc1 and sc2 gates, driven in about
+   1 ns, pushed about 6 pC into pads whose common mode only the rectifier's
+   low side holds. The driver's output PMOS went from W=60 to W=4, a 10 to
+   30 ns turn-on, and the efficiency did not move.
+
+4.4 Latch node kicked below ground
+   xb fell 0.56 V below ground when en fell, putting 5.56 V on a latch PMOS
+   at VS 5.0 (scratch stress scan, ff_hot). A longer latch PMOS made it
+   worse (-0.63 V), and an NMOS clamp gated by x broke the power-up skew
+   (three gates rose to 2.18 V at ff, 70 C). Narrower latch NMOS (4 to
+   2 um) and 12 fF of PMOS gate capacitance from xb to VS keep the worst
+   gate voltage at 5.30 V with power-up still passing.
+
+4.5 Timestep too small in the calibration run
+   The harvest calibration at tt stopped with "Timestep too small" at
+   29.666 ms, on a node of sb1's bootstrap cell, and scratch reruns with a
+   capacitor on that node, a narrower discharge device or another matrix
+   solver stopped within 2 us of the same time on other matrix nodes. It is
+   the change from step A to Z of the third search flip, with CB at 0.43 V:
+   the short search code ends step A with current still in the inductor,
+   and in the dead time with every switch open, the NMOS-only matrix left
+   that current no path up, since no PMOS drain junction to VS remains on
+   lx_a or lx_b. Two off PMOS from lx_a and lx_b to VS now clamp those nodes,
+   and the same 50 ms calibration run finished at code 16 (scratch rerun of
+   the harvest calibration deck at tt).
+
+5. Benches
 ==========
 
-4.1 Switch nodes ringing after every flip
+5.1 Switch nodes ringing after every flip
    A restart run of 1.5 ms at 47 uH took 14,769 timepoints, 8,000 of them
    after the flip (scratch restart run, tt). With every switch open, lx_a and
    lx_b rang in antiphase at 27 MHz and 60 mV through 47 uH and about
@@ -131,7 +214,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    for a Q of 5 there. The same run took 3,585 timepoints, and the flip's
    end voltage moved by 0.2 %.
 
-4.2 A power-up glitch counted as a flip
+5.2 A power-up glitch counted as a flip
    Every whole-interface run failed its flip count: the enables' kit buffers
    sit near 0.3 V each while vdd18 comes up, and their sum crossed the 0.9 V
    threshold for 90 us (harvest, sweep33, sweep500, cal_low_vs at tt). The
@@ -139,7 +222,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    and the measurement wrong. A step is now counted from each enable
    crossing half the nominal rail on its own.
 
-4.3 CB drift of 2 mV a flip at ff_hot
+5.3 CB drift of 2 mV a flip at ff_hot
    The harvest bench refused its measured run at ff_hot: one flip moved CB by
    -2.07 mV against the 1 mV allowed (harvest, ff_hot, first whole run). The
    balance had been found from falling flips alone, while the measured run
@@ -149,10 +232,10 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ratio of 6.05 at ff_hot (scratch rerun of the harvest bench from the same
    calibration run).
 
-5. Open
+6. Open
 =======
 
-5.1 Sweeps ranked on flips during which the rectifier conducts
+6.1 Sweeps ranked on flips during which the rectifier conducts
    In the 33 uH sweep, single codes far from the calibrated one read 84 to
    94 % against about 75 % for the calibrated code (sweep33, first two whole
    runs, all corners; code 10 at tt in the first, codes 7 and 13 in the
@@ -165,20 +248,20 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    the sweep must refuse a flip during which a pass switch conducts. The
    cal_gap rows stay open.
 
-5.2 Residual comparator offset
+6.2 Residual comparator offset
    Over 10 mismatch samples at tt the residual comparator's offset spans
    -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. Each current
    mirror in the path adds its threshold mismatch almost one for one. Longer
    mirrors gave 2.3 mV but 103 ns of delay (scratch runs). Auto-zero during
    the wait period is the planned fix. The row is reported, not bound.
 
-5.3 Residual comparator at VS 2.0 V
+6.3 Residual comparator at VS 2.0 V
    With VS at 2.0 V and the inputs at VS/2 the comparator never trips
    (rescmp, ss_cold): it needs about 2 V between its input common mode and
    VS. The search runs at any VS, so a node held near 2 V calibrates on the
    grounded-terminal cases only.
 
-5.4 vdd18 outside its window off the corners
+6.4 vdd18 outside its window off the corners
    DC sweeps give 1.644 V at ff with VS 2.2 V and about 2.00 V at ss with VS
    5.0 V (scratch sweeps of sf_vreg), against 1.65 to 1.95 V. The reference
    current rises with VS; a cascode in the reference is the planned fix.

@@ -254,6 +254,23 @@ C {devices/lab_pin.sym} -40 860 0 1 {name=l57 lab=trip_high}
 T {the same detector for both
 flags; its threshold moves
 little over the corners} 420 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -400 0 0 {name=M23 W=240 L=2 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {hysteresis: 30x the diode
+once released, about 120 mV
+lower, so a flip's droop of
+vdd18 does not reset} 1925 -428 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -300 0 0 {name=M24 W=8 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {switch, on while
+released} 1925 -328 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1900 -400 0 1 {name=l58 lab=gnd}
+C {devices/lab_pin.sym} 1900 -300 0 1 {name=l59 lab=gnd}
+C {devices/lab_pin.sym} 1860 -300 0 0 {name=l60 lab=por_n}
 N -900 -1000 -580 -1000 {lab=vs}
 N -580 -1000 -280 -1000 {lab=vs}
 N -280 -1000 120 -1000 {lab=vs}
@@ -272,7 +289,8 @@ N 940 -200 1120 -200 {lab=gnd}
 N 1120 -200 1420 -200 {lab=gnd}
 N 1420 -200 1520 -200 {lab=gnd}
 N 1520 -200 1820 -200 {lab=gnd}
-N 1820 -200 2120 -200 {lab=gnd}
+N 1820 -200 1900 -200 {lab=gnd}
+N 1900 -200 2120 -200 {lab=gnd}
 N 2120 -200 2420 -200 {lab=gnd}
 N 2420 -200 2700 -200 {lab=gnd}
 N -580 -1000 -580 -910 {lab=vs}
@@ -441,3 +459,9 @@ N 180 -500 180 -100 {lab=nb}
 N 120 -100 180 -100 {lab=nb}
 N 120 -100 120 520 {lab=nb}
 N 120 520 120 820 {lab=nb}
+N 1820 -470 1860 -470 {lab=sense}
+N 1860 -470 1900 -470 {lab=sense}
+N 1900 -470 1900 -430 {lab=sense}
+N 1860 -470 1860 -400 {lab=sense}
+N 1900 -370 1900 -330 {lab=hyst}
+N 1900 -270 1900 -200 {lab=gnd}

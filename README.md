@@ -30,10 +30,10 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 | Block | Cells | Function |
 |---|---|---|
 | Active rectifier | sf_cmp, sf_rectsw, sf_rect | self-biased common-gate comparators, pass PMOS, cross-coupled low side |
-| Switch matrix | sf_matrix | six switches with 1.8 V to VS level shifters, POR hold-off, sense switches |
+| Switch matrix | sf_matrix, sf_drv, sf_boot | six NMOS switches, the three that pass mid-rail nodes with bootstrapped gates; one level shifter and driver used six times; POR hold-off, sense switches, clamps to VS |
 | Flip timing | sf_timer, sf_rescmp | relaxation timer with a 5-bit current DAC; residual-current comparator |
 | Reference | sf_ref | weak-inversion beta multiplier with start-up |
-| Logic supply | sf_vreg | native NMOS follower, POR, vs_cal and vs_high flags |
+| Logic supply | sf_vreg, sf_vsdet | native NMOS follower, POR, vs_cal and vs_high flags from a divider of VS with hysteresis |
 | Logic | sf_ctrl, sf_logic | sequencer and calibration, run in ngspice through d_cosim and Verilator |
 
 ## 2. Operation
@@ -41,7 +41,8 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 The active rectifier charges CS through two pass PMOS, each switched by a self-biased
 common-gate comparator that compares its transducer terminal with VS. The comparator turns the
 switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
-logic. The logic then runs the timer: the first period is a wait, and the next three are the
+logic. A side is armed only if its switch still conducts one timer period (about 18 us at code
+0) after it turned on, so a glitch at turn-on starts no flip. The logic then runs the timer: the first period is a wait, and the next three are the
 steps A, Z and B of a falling flip (B, Z and A of a rising one), separated by the timer's tick,
 which keeps every switch open for 50 to 200 ns. Ten periods of blanking at the timer's longest
 code follow, during which both comparators are ignored.
@@ -53,8 +54,16 @@ forward means the step was short and the code must come down. A half-unit timer 
 during the search and on afterwards, so the search settles on the nearest code. The search runs
 whatever VS is and once more when VS rises past vs_cal. code_force holds the code at code_in.
 
-CB is never precharged: it settles by itself where a flip leaves its charge unchanged, near
-0.63 of VS at 47 uH (harvest bench, all three corners, schematic).
+In operation CB is never precharged: it settles by itself where a flip leaves its charge
+unchanged, near 0.6 of VS at 47 uH. Settling from 0 V takes hundreds of flips, so the benches
+start CB at that balance instead, each finding it from short restarts at 0.55 and 0.63 of VS
+(the drift a flip is linear in VB); the reverse bench starts it at 0.6 of VS.
+
+sa1, sa2 and sb1 pass nodes near 0.6 VS, where a transmission gate has little drive at VS
+2.0 V. Each is one NMOS whose gate is bootstrapped: a 14 pF capacitor charged to VS while the
+switch is off is placed between its gate and its terminal, so the gate drive is about 0.86 VS
+at any terminal voltage. Two off PMOS clamp lx_a and lx_b to VS, because a step that ends with
+current in the inductor leaves it no other path in the dead time.
 
 ## 3. Ports
 
@@ -78,11 +87,20 @@ the loop through d_cosim. The whole-interface benches are listed below.
 | Bench | Content |
 |---|---|
 | harvest | 47 uH: calibration from reset with CB empty; CB balance from restarts of a falling and a rising flip; three measured flips from that balance, judged for CB drift over a full cycle; power into VS held at 4.0 V over one cycle against eight held loads of the diode-NMOS bridge in the same run |
-| sweep33, sweep500 | calibration from reset, then all 32 codes forced from node voltages saved 1 ms before a turn-off, as parallel jobs; the three best rerun at their own CB balance |
+| sweep33, sweep500 | calibration from reset, then the calibrated code and its neighbours, each from restarts 1 ms before a rising and a falling turn-off at 0.55 and 0.63 of VS, judged at its own CB balance; the search walks on while the best code lies at an edge (at most three more); a flip during which the IP delivers more than 1 nC into VS is one in which the rectifier conducted, and its code is refused |
 | cal_low_vs | calibration at 500 uH with VS held at 2.5 V, below vs_cal |
-| startup | 10 nF from 0 V with 2 Mohm and every level-shifter latch set on, through the first triple flips |
-| reverse | one half-cycle and its flip from steady operation, with the charge drawn back from CS counted from the first reversal of the current |
+| startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, through the first triple flips that turn the sign of VPN |
+| reverse | calibration from reset at the corner's supply (4.0 V where that is higher), then one half-cycle and its flip at the calibrated code, with the charge drawn back from CS counted from the first reversal of the pass-switch current before the comparator's turn-off edge to the end of the flip |
 | quiescent | mean current from VS at 2.5 V with the transducer still |
+| matrix_flip | the matrix alone (configuration sf_matrix): a falling and a rising triple flip at 47 uH from 1.8 V kit buffers with real edges, CB at its balance, at VS 4.0 V and at each corner's own supply |
+
+A command bench runs its decks one at a time, because sign-off gives each run one core; the
+record runs below may ask for more through SF_JOBS.
+
+Runs too long for CI are make targets, written into `doc/corners.rst` by `tcl/records.tcl` from
+the configuration `records/records.toml`: `make records-crossings` (each block's bench at the
+crossings of the specification's ranges), `make records-sweeps` (all 32 codes at each corner)
+and `make records-mismatch` (calibration over ten mismatch seeds).
 
 The board inductor is modelled with its winding resistance, a self-capacitance for a
 resonance at 15, 12 and 3.5 MHz (33, 47 and 500 uH) and a loss resistance for a Q of 5 there.

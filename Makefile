@@ -10,10 +10,10 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim test test-tcl test-logic logic-reset typical signoff check clean \
+.PHONY: all netlists cosim layout test test-tcl test-logic logic-reset typical signoff check clean \
         records records-crossings records-sweeps records-mismatch
 
-all: netlists cosim
+all: netlists cosim layout
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -33,6 +33,18 @@ $(BUILD)/xschem/sf_matrix.spice: xschem/sf_drv.sch xschem/sf_drv.sym xschem/sf_b
 
 clean:
 	rm -rf $(BUILD)
+
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/sf_matrix.gds
+
+# magic writes its cells into build/layout and needs a writable home
+$(BUILD)/layout/sf_matrix.gds: layout/sf_matrix.tcl
+	@mkdir -p $(@D) $(BUILD)/home
+	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/sf_matrix.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 
 # ---------------------------------------------------------------- cosimulation
 COSIM := $(BUILD)/cosim/sf_ctrl_shell.so

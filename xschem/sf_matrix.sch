@@ -23,9 +23,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {minimum} 385 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 360 30 0 1 {name=l3 lab=gnd}
 C {devices/lab_pin.sym} 360 0 0 1 {name=l4 lab=gnd}
-C {devices/capa.sym} 640 0 0 0 {name=CPOR value=20f m=1}
-T {wire to six channels} 685 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 640 30 0 1 {name=l5 lab=gnd}
 C {xschem/sf_drv.sym} 1020 0 0 0 {name=xdrv_sa1}
 C {devices/lab_pin.sym} 920 -60 0 0 {name=l6 lab=vs}
 C {devices/lab_pin.sym} 920 -40 0 0 {name=l7 lab=vdd18}
@@ -46,10 +43,6 @@ C, where the TG had 374
 ohm; 2.3 ohm at VS 4 V,
 tt} 1785 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1760 0 0 1 {name=l11 lab=gnd}
-C {devices/capa.sym} 2040 0 0 0 {name=CG_sa1 value=150f m=1}
-T {gate wire across the
-switch array} 2085 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 2040 30 0 1 {name=l12 lab=gnd}
 C {xschem/sf_drv.sym} 2420 0 0 0 {name=xdrv_sa2}
 C {devices/lab_pin.sym} 2320 -60 0 0 {name=l13 lab=vs}
 C {devices/lab_pin.sym} 2320 -40 0 0 {name=l14 lab=vdd18}
@@ -70,10 +63,6 @@ C, where the TG had 374
 ohm; 2.3 ohm at VS 4 V,
 tt} 3185 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3160 0 0 1 {name=l18 lab=gnd}
-C {devices/capa.sym} 3440 0 0 0 {name=CG_sa2 value=150f m=1}
-T {gate wire across the
-switch array} 3485 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 3440 30 0 1 {name=l19 lab=gnd}
 C {xschem/sf_drv.sym} 3820 0 0 0 {name=xdrv_sb1}
 C {devices/lab_pin.sym} 3720 -60 0 0 {name=l20 lab=vs}
 C {devices/lab_pin.sym} 3720 -40 0 0 {name=l21 lab=vdd18}
@@ -94,10 +83,6 @@ C, where the TG had 374
 ohm; 2.3 ohm at VS 4 V,
 tt} 4585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 4560 0 0 1 {name=l25 lab=gnd}
-C {devices/capa.sym} 4840 0 0 0 {name=CG_sb1 value=150f m=1}
-T {gate wire across the
-switch array} 4885 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 4840 30 0 1 {name=l26 lab=gnd}
 C {xschem/sf_drv.sym} 5220 0 0 0 {name=xdrv_sb2}
 C {devices/lab_pin.sym} 5120 -60 0 0 {name=l27 lab=vs}
 C {devices/lab_pin.sym} 5120 -40 0 0 {name=l28 lab=vdd18}
@@ -109,10 +94,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {1000 um for 2.7 ohm at
 VS/3, VS 4 V, tt} 5585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 5560 0 0 1 {name=l30 lab=gnd}
-C {devices/capa.sym} 5840 0 0 0 {name=CG_sb2 value=150f m=1}
-T {gate wire across the
-switch array} 5885 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 5840 30 0 1 {name=l31 lab=gnd}
 C {xschem/sf_drv.sym} 6220 0 0 0 {name=xdrv_sc1}
 C {devices/lab_pin.sym} 6120 -60 0 0 {name=l32 lab=vs}
 C {devices/lab_pin.sym} 6120 -40 0 0 {name=l33 lab=vdd18}
@@ -124,10 +105,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {600 um for 3.0 ohm near
 ground, VS 4 V, tt} 6585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6560 0 0 1 {name=l35 lab=gnd}
-C {devices/capa.sym} 6840 0 0 0 {name=CG_sc1 value=150f m=1}
-T {gate wire across the
-switch array} 6885 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 6840 30 0 1 {name=l36 lab=gnd}
 C {xschem/sf_drv.sym} 7220 0 0 0 {name=xdrv_sc2}
 C {devices/lab_pin.sym} 7120 -60 0 0 {name=l37 lab=vs}
 C {devices/lab_pin.sym} 7120 -40 0 0 {name=l38 lab=vdd18}
@@ -139,10 +116,6 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {600 um for 3.0 ohm near
 ground, VS 4 V, tt} 7585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 7560 0 0 1 {name=l40 lab=gnd}
-C {devices/capa.sym} 7840 0 0 0 {name=CG_sc2 value=150f m=1}
-T {gate wire across the
-switch array} 7885 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 7840 30 0 1 {name=l41 lab=gnd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8140 0 0 0 {name=MSSP_A W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -169,30 +142,6 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {drop of sc2 in config B} 9085 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 9060 0 0 1 {name=l45 lab=gnd}
-C {devices/capa.sym} 9340 0 0 0 {name=CW_lx_a value=300f m=1}
-T {estimated pad and bus to
-the switches} 9385 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 9340 30 0 1 {name=l46 lab=gnd}
-C {devices/capa.sym} 9640 0 0 0 {name=CW_lx_b value=300f m=1}
-T {estimated pad and bus to
-the switches} 9685 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 9640 30 0 1 {name=l47 lab=gnd}
-C {devices/capa.sym} 9940 0 0 0 {name=CW_cb_p value=300f m=1}
-T {estimated pad and bus to
-the switches} 9985 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 9940 30 0 1 {name=l48 lab=gnd}
-C {devices/capa.sym} 10240 0 0 0 {name=CW_cb_n value=300f m=1}
-T {estimated pad and bus to
-the switches} 10285 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 10240 30 0 1 {name=l49 lab=gnd}
-C {devices/capa.sym} 10540 0 0 0 {name=CW_pz_p value=300f m=1}
-T {estimated pad and bus to
-the switches} 10585 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 10540 30 0 1 {name=l50 lab=gnd}
-C {devices/capa.sym} 10840 0 0 0 {name=CW_pz_n value=300f m=1}
-T {estimated pad and bus to
-the switches} 10885 -28 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 10840 30 0 1 {name=l51 lab=gnd}
 N 920 0 870 0 {lab=por_n}
 N 920 20 860 20 {lab=por}
 N 920 40 850 40 {lab=en_sa1}
@@ -228,7 +177,6 @@ N 7120 40 7050 40 {lab=en_sc2}
 N 7320 -60 7340 -60 {lab=g_sc2}
 N 60 30 60 120 {lab=por}
 N 360 -30 360 -120 {lab=por}
-N 640 -30 640 -120 {lab=por}
 N 860 20 860 -120 {lab=por}
 N 2260 20 2260 -120 {lab=por}
 N 3660 20 3660 -120 {lab=por}
@@ -272,7 +220,6 @@ N 1270 0 1270 -200 {lab=pz_p}
 N 1760 30 1760 140 {lab=pz_p}
 N 7560 30 7560 140 {lab=pz_p}
 N 9060 -30 9060 -200 {lab=pz_p}
-N 10540 -30 10540 -200 {lab=pz_p}
 N 11160 -200 11160 140 {lab=pz_p}
 N -200 -200 1270 -200 {lab=pz_p}
 N 1270 -200 9060 -200 {lab=pz_p}
@@ -282,16 +229,12 @@ N 1760 140 7560 140 {lab=pz_p}
 N 7560 140 11160 140 {lab=pz_p}
 N 1540 -60 1540 -220 {lab=g_sa1}
 N 1720 0 1720 -220 {lab=g_sa1}
-N 2040 -30 2040 -220 {lab=g_sa1}
 N -200 -220 1540 -220 {lab=g_sa1}
 N 1540 -220 1720 -220 {lab=g_sa1}
-N 1720 -220 2040 -220 {lab=g_sa1}
 N 1760 -30 1760 -240 {lab=lx_a}
 N 3160 -30 3160 -240 {lab=lx_a}
-N 9340 -30 9340 -240 {lab=lx_a}
 N -200 -240 1760 -240 {lab=lx_a}
 N 1760 -240 3160 -240 {lab=lx_a}
-N 3160 -240 9340 -240 {lab=lx_a}
 N 2250 40 2250 -260 {lab=en_sa2}
 N -200 -260 2250 -260 {lab=en_sa2}
 N 2540 -60 2540 -280 {lab=drv_sa2}
@@ -303,7 +246,6 @@ N 3160 30 3160 160 {lab=pz_n}
 N 5560 30 5560 160 {lab=pz_n}
 N 6560 30 6560 160 {lab=pz_n}
 N 8760 -30 8760 -300 {lab=pz_n}
-N 10840 -30 10840 -300 {lab=pz_n}
 N 11180 -300 11180 160 {lab=pz_n}
 N -200 -300 2670 -300 {lab=pz_n}
 N 2670 -300 8760 -300 {lab=pz_n}
@@ -314,10 +256,8 @@ N 5560 160 6560 160 {lab=pz_n}
 N 6560 160 11180 160 {lab=pz_n}
 N 2940 -60 2940 -320 {lab=g_sa2}
 N 3120 0 3120 -320 {lab=g_sa2}
-N 3440 -30 3440 -320 {lab=g_sa2}
 N -200 -320 2940 -320 {lab=g_sa2}
 N 2940 -320 3120 -320 {lab=g_sa2}
-N 3120 -320 3440 -320 {lab=g_sa2}
 N 3650 40 3650 -340 {lab=en_sb1}
 N -200 -340 3650 -340 {lab=en_sb1}
 N 3940 -60 3940 -360 {lab=drv_sb1}
@@ -326,7 +266,6 @@ N -200 -360 3940 -360 {lab=drv_sb1}
 N 3940 -360 4080 -360 {lab=drv_sb1}
 N 4070 0 4070 -380 {lab=cb_p}
 N 4560 30 4560 180 {lab=cb_p}
-N 9940 -30 9940 -380 {lab=cb_p}
 N 11200 -380 11200 180 {lab=cb_p}
 N -200 -380 4070 -380 {lab=cb_p}
 N 4070 -380 9940 -380 {lab=cb_p}
@@ -334,29 +273,22 @@ N 9940 -380 11200 -380 {lab=cb_p}
 N 4560 180 11200 180 {lab=cb_p}
 N 4340 -60 4340 -400 {lab=g_sb1}
 N 4520 0 4520 -400 {lab=g_sb1}
-N 4840 -30 4840 -400 {lab=g_sb1}
 N -200 -400 4340 -400 {lab=g_sb1}
 N 4340 -400 4520 -400 {lab=g_sb1}
-N 4520 -400 4840 -400 {lab=g_sb1}
 N 4560 -30 4560 -420 {lab=lx_b}
 N 5560 -30 5560 -420 {lab=lx_b}
-N 9640 -30 9640 -420 {lab=lx_b}
 N -200 -420 4560 -420 {lab=lx_b}
 N 4560 -420 5560 -420 {lab=lx_b}
-N 5560 -420 9640 -420 {lab=lx_b}
 N 5050 40 5050 -440 {lab=en_sb2}
 N -200 -440 5050 -440 {lab=en_sb2}
 N 5340 -60 5340 -460 {lab=g_sb2}
 N 5520 0 5520 -460 {lab=g_sb2}
-N 5840 -30 5840 -460 {lab=g_sb2}
 N -200 -460 5340 -460 {lab=g_sb2}
 N 5340 -460 5520 -460 {lab=g_sb2}
-N 5520 -460 5840 -460 {lab=g_sb2}
 N 6050 40 6050 -480 {lab=en_sc1}
 N -200 -480 6050 -480 {lab=en_sc1}
 N 6340 -60 6340 -500 {lab=g_sc1}
 N 6520 0 6520 -500 {lab=g_sc1}
-N 6840 -30 6840 -500 {lab=g_sc1}
 N 8120 0 8120 -500 {lab=g_sc1}
 N 8720 0 8720 -500 {lab=g_sc1}
 N -200 -500 6340 -500 {lab=g_sc1}
@@ -368,17 +300,14 @@ N 6560 -30 6560 -520 {lab=cb_n}
 N 7560 -30 7560 -520 {lab=cb_n}
 N 8160 -30 8160 -520 {lab=cb_n}
 N 8460 -30 8460 -520 {lab=cb_n}
-N 10240 -30 10240 -520 {lab=cb_n}
 N -200 -520 6560 -520 {lab=cb_n}
 N 6560 -520 7560 -520 {lab=cb_n}
 N 7560 -520 8160 -520 {lab=cb_n}
 N 8160 -520 8460 -520 {lab=cb_n}
-N 8460 -520 10240 -520 {lab=cb_n}
 N 7050 40 7050 -540 {lab=en_sc2}
 N -200 -540 7050 -540 {lab=en_sc2}
 N 7340 -60 7340 -560 {lab=g_sc2}
 N 7520 0 7520 -560 {lab=g_sc2}
-N 7840 -30 7840 -560 {lab=g_sc2}
 N 8420 0 8420 -560 {lab=g_sc2}
 N 9020 0 9020 -560 {lab=g_sc2}
 N -200 -560 7340 -560 {lab=g_sc2}

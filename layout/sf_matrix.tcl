@@ -20,9 +20,23 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc via1 {x y} { rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}] }
-proc via2 {x y} { rect via2 [expr {$x - 0.16}] [expr {$y - 0.2}] [expr {$x + 0.16}] [expr {$y + 0.2}] }
-proc via3 {x y} { rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}] }
+# The metal around a via1 is widened on the sides in grow (left right
+# bottom top) to give the wider enclosure on two adjacent edges.
+proc via1 {x y {grow {0.03 0.03 0 0}}} {
+    lassign $grow left right bottom top
+    set x1 [expr {$x - 0.13 - $left}]
+    set x2 [expr {$x + 0.13 + $right}]
+    set y1 [expr {$y - $bottom}]
+    set y2 [expr {$y + 0.26 + $top}]
+    rect metal1 $x1 $y1 $x2 $y2
+    rect metal2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.26}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.245}] [expr {$x + 0.16}] [expr {$y + 0.245}]
+    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+proc via3 {x y} { rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}] }
 
 proc vline {x y1 y2 {width 0.26} {layer metal2}} {
     set h [expr {$width / 2.0}]
@@ -146,13 +160,20 @@ proc row_cell {cell devices {joined {}}} {
             vline $xg [expr {$pad + 0.03}] [expr {$y_gate + 0.2}]
             via2 $xg $y_gate
         }
+        if {$l < 0.33} {
+            # The generator's lower gate contact is too small on its own.
+            set low [expr {[dict get $shape cy] - [dict get $shape w] / 2.0 - 0.275}]
+            set xg [lindex [dict get $shape gates] 0]
+            rect metal1 [expr {$xg - 0.145}] [expr {$low - 0.205}] [expr {$xg + 0.145}] [expr {$low + 0.115}]
+        }
         set strip [dict get $shape strip_bottom]
         set k 0
         foreach xc [dict get $shape columns] {
             set net [expr {$k % 2 ? $s : $d}]
             set y_net [dict get $cell_track $cell bottom $net]
-            via1 $xc $strip
-            vline $xc [expr {$strip + 0.26}] [expr {$y_net - 0.2}]
+            via1 [expr {$xc}] [expr {$strip + 0.03}] \
+                [expr {$xc < [dict get $shape cx] ? {0.03 0 0.03 0.03} : {0 0.03 0.03 0.03}}]
+            vline $xc [expr {$strip + 0.29}] [expr {$y_net - 0.2}]
             via2 $xc $y_net
             incr k
         }
@@ -261,7 +282,7 @@ via2 $x_bb [dict get $cell_track sf_boot bottom bb]
 foreach x [list $x_bt $x_left $x_right] {
     rect via4 [expr {$x - 0.8}] [expr {$y_bt - 0.8}] [expr {$x + 0.8}] [expr {$y_bt + 0.8}]
 }
-rect metal5 [expr {$x_bt - 0.8}] [expr {$y_bt - 0.8}] [expr {$x_right + 0.8}] [expr {$y_bt + 0.8}]
+rect metal5 [expr {$x_bt - 1.0}] [expr {$y_bt - 1.0}] [expr {$x_right + 1.0}] [expr {$y_bt + 1.0}]
 via3 $x_bt $y_bt
 rect metal3 [expr {$x_bt - 0.3}] [expr {$y_bt - 0.3}] [expr {$x_bt + 0.3}] [expr {$y_bt + 0.3}]
 via2 $x_bt $y_bt
@@ -363,12 +384,13 @@ foreach column $columns {
     set k 0
     foreach xc [dict get $shape columns] {
         set band [expr {$k % 2 ? $upper : $lower}]
+        rect metal1 [expr {$xc - 0.16}] [lindex $band 0] [expr {$xc + 0.16}] [lindex $band 1]
         rect via1 [expr {$xc - 0.13}] [lindex $band 0] [expr {$xc + 0.13}] [lindex $band 1]
         incr k
     }
     set xr [expr {[dict get $shape cx] - [dict get $shape ring_x]}]
     set yr [expr {[dict get $shape ring_y] - 0.13}]
-    via1 $xr $yr
+    via1 $xr $yr {0.03 0.03 0.03 0.03}
     rise $xr [expr {$yr + 0.26}] $y_gnd
 
     # sense switches beside it, same orientation
@@ -376,7 +398,7 @@ foreach column $columns {
         set xs [expr {[dict get $shape cx] + [dict get $shape hw] + 4.0}]
         foreach pair [dict get $sense $name] {
             lassign $pair sname snet output
-            set s [device $sname nfet_g5v0d10v5 10 0.5 1 $xs 0 viagl 100 botc 0]
+            set s [device $sname nfet_g5v0d10v5 10 0.5 1 $xs 0 viagl 100]
             set xg [lindex [dict get $s gates] 0]
             set pad [dict get $s pad_bottom]
             rect metal1 [expr {$xg - 0.13}] $pad [expr {$xg + 0.13}] 11.8
@@ -386,13 +408,16 @@ foreach column $columns {
             set band [expr {$snet eq $source ? $upper : $lower}]
             set y1 [expr {max([lindex $band 0], -4.8)}]
             set y2 [expr {min([lindex $band 1], 4.8)}]
+            rect metal1 [expr {$xd - 0.16}] $y1 [expr {$xd + 0.16}] $y2
             rect via1 [expr {$xd - 0.13}] $y1 [expr {$xd + 0.13}] $y2
-            rect metal1 [expr {$xo - 0.13}] -13.0 [expr {$xo + 0.13}] [dict get $s strip_bottom]
+            # The output leaves under the strap on a narrow line clear of
+            # the lower gate contact.
+            rect metal1 [expr {$xo - 0.015}] -13.0 [expr {$xo + 0.125}] [expr {[dict get $s strip_bottom] + 0.2}]
             via1 $xo -13.0
             set y_out [expr {$output eq "sns_p" ? $y_sns_p : $y_sns_n}]
             rise $xo -12.74 $y_out
             set xr [expr {$xs - [dict get $s ring_x]}]
-            rect metal1 [expr {$xr - 0.13}] [dict get $s ring_y] [expr {$xr + 0.13}] 11.8
+            rect metal1 [expr {$xr - 0.13}] [expr {[dict get $s ring_y] - 0.3}] [expr {$xr + 0.13}] 11.8
             via1 $xr 11.5
             rise $xr 11.76 $y_gnd
             set xs [expr {$xs + 2 * [dict get $s hw] + 4.0}]
@@ -482,7 +507,7 @@ foreach column $columns {
         drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on]]
         drop [expr {$xs + 7}] [list [port_y sf_boot $y_boot g] $y_gate]
         set y_s [port_y sf_boot $y_boot s]
-        vline [expr {$xs + 8.5}] $y_s 5.0 1.0 metal4
+        vline [expr {$xs + 8.5}] [expr {$y_s + 0.5}] 4.5 1.0 metal4
         via3 [expr {$xs + 8.5}] $y_s
         via3 [expr {$xs + 8.5}] 5.0
     } else {

@@ -45,6 +45,7 @@ proc vline {x y1 y2 {width 0.26} {layer metal2}} {
 
 proc track {y x1 x2} { rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}] }
 
+# box in um; magic's internal grid is 5 nm here
 proc bbox {} {
     set values [box values]
     set result {}
@@ -82,7 +83,7 @@ proc device {name model total_w l nf cx cy args} {
     }
     return [dict create cx $cx cy $cy hw $hw hh $hh w $w columns $columns gates $gates \
         pad_bottom [expr {$cy + $w / 2.0 + $gate_to_pad - 0.115}] \
-        strip_bottom [expr {$cy - $w / 2.0}] strip_top [expr {$cy + $w / 2.0}] \
+        strip_bottom [expr {$cy - $w / 2.0}] \
         ring_x [expr {$hw - $well_edge - $tap_half}] \
         ring_y [expr {$hh - $well_edge - $tap_half}] pmos $pmos]
 }
@@ -93,7 +94,7 @@ proc device {name model total_w l nf cx cy args} {
 # joined at the left. Tracks run through the spine, where the level above
 # connects.
 proc row_cell {cell devices {joined {}}} {
-    global track_pitch device_gap body_width spine_width cell_track cell_origin cell_size
+    global track_pitch device_gap body_width spine_width cell_track
     load $cell
 
     set top_nets {}
@@ -111,18 +112,16 @@ proc row_cell {cell devices {joined {}}} {
     }
     set joined [concat $both $joined]
 
-    # placement
+    # placement: each device is drawn once to learn its width, then in place
     set x [expr {2.0 + $track_pitch * [llength $joined]}]
     set shapes {}
     foreach device $devices {
         lassign $device name model w l nf d g s b
-        set args [list viagl 100]
-        box values 0 0 0 0
-        set shape [device $name $model $w $l $nf 0 0 {*}$args]
+        set shape [device $name $model $w $l $nf 0 0 viagl 100]
         set hw [dict get $shape hw]
         select cell $name
         delete
-        set shape [device $name $model $w $l $nf [expr {$x + $hw}] 0 {*}$args]
+        set shape [device $name $model $w $l $nf [expr {$x + $hw}] 0 viagl 100]
         lappend shapes $shape
         set x [expr {$x + 2 * $hw + $device_gap}]
     }

@@ -13,8 +13,10 @@ Design review
 The plan was reviewed before design work by working concrete cases through
 it: headroom and start-up at the worst corner, the logic's sequences, the
 calibration arithmetic and the CPU time of the longest runs. A second review
-of the plan and the specification added cases 13 to 16. The plan was changed
-as each fix says. No limit was eased.
+of the plan and the specification added cases 13 to 16. The first whole
+circuit was then reviewed from its netlists and the data of a whole sign-off
+run, which added cases 17 to 23, and cases 24 to 27 were met while fixing
+them. The plan was changed as each fix says. No limit was eased.
 
 2. Findings
 ===========
@@ -145,3 +147,86 @@ bench names are the benches of the sign-off configuration.
      - The window opens where the current into CS first turns negative after
        its peak and closes at the end of the flip.
      - reverse; tcltest case reverse-late-turn-off
+   * - 17
+     - A flip fires at the rectifier's turn-on: reverse, tt, mismatch
+       samples 1 and 6 read 14.3 % and 3146 %, the half-cycle delivering
+       0.07 and 0.007 nC.
+     - Serious
+     - Regenerative turn-on whose hysteresis engages before the pass gate
+       moves; the logic arms a side only if it still conducts one timer
+       period after turning on.
+     - reverse (samples 1 and 6 at tt: 0.40 % and 0.39 %, scratch copies of
+       the deck); logic test cases turn_on_glitch and turn_on_chatter
+   * - 18
+     - The reverse-charge window opened at the largest current into CS, a
+       spike inside the flip, so figures read 2 to 70 times low; the deck
+       forced code 16 at every corner.
+     - Serious
+     - The window runs from the first reversal of the pass-switch current
+       before the comparator's own turn-off edge to the end of the flip, and
+       fails when the half-cycle delivered under half of 2Ip/omega - CP dV.
+       The bench calibrates from reset and measures at the calibrated code.
+     - reverse; tcltest cases of the reverse window (spike inside the flip,
+       late turn-off, short delivery, no edge)
+   * - 19
+     - At VS 2.0 V, ss, 0 C a flip reached 37.5 %: the mid-rail
+       transmission gates had 253 to 374 ohm.
+     - Serious
+     - sa1, sa2 and sb1 are NMOS with bootstrapped gates; a project row
+       holds the matrix to 65 % at each corner's own supply.
+     - matrix_flip (rows matrix_flip_eff and matrix_flip_eff_own_vs)
+   * - 20
+     - Three enable pulses with VPN held count as a complete flip at 100 %;
+       the start-up deck's latch state drained away in microseconds.
+     - Serious
+     - A flip counts only where VPN turns its sign; bench currents push
+       every latch set until 25 ms.
+     - tcltest case of enables with VPN held; startup
+   * - 21
+     - The start-up deck never used the corner's supply.
+     - Serious
+     - A shunt at the corner's supply beside the 2 Mohm holds VS at or
+       below it.
+     - startup
+   * - 22
+     - The slow VS ramp of the reference start-up bench (10 ms) was faster
+       than a 1 uF store charges (about 40 V/s).
+     - Minor
+     - A 100 ms ramp is added; the 10 ms and 10 us ramps stay.
+     - ref_start
+   * - 23
+     - A simulator by-product was committed; one driver was drawn six
+       times; sheets joined devices by labels alone; the README said CB is
+       never precharged while the benches start it at its balance.
+     - Minor
+     - By-products ignored; one driver cell used six times; the changed
+       sheets drawn with wires; the README says how the benches set CB.
+     - Reading of the files
+   * - 24
+     - vs_high tripped below 5.0 V in 2 of 10 samples at ff_hot and refused
+       every flip.
+     - Serious
+     - A divider of VS against Vgs plus a reference-current drop, with
+       hysteresis.
+     - vreg (trip points at three corners); mismatch samples in scratch
+       copies of the vreg deck
+   * - 25
+     - With NMOS-only mid-rail switches, a step ending with current in the
+       inductor left it no path in the dead time, and the calibration run
+       stopped with "Timestep too small".
+     - Serious
+     - Off PMOS clamp lx_a and lx_b to VS.
+     - harvest, sweeps, cal_low_vs (calibration runs)
+   * - 26
+     - At ss_cold the start-up's first flip stopped after two steps: a
+       flip's droop of vdd18 (1.50 to 1.47 V at VS 1.94 V) tripped the POR.
+     - Serious
+     - Hysteresis on the POR's vdd18 sensor once released.
+     - startup at ss_cold
+   * - 27
+     - A restart held at VS 5.0 V from its first instant let vs_high come
+       up set, whose hysteresis then kept it set, so no flip armed.
+     - Minor (bench)
+     - Restarts above 4.0 V raise VS from 4.0 V over their first
+       millisecond, as a node reaches 5.0 V from below.
+     - reverse at ff_hot

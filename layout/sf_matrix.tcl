@@ -299,6 +299,13 @@ row_cell sf_por {
 finish_cell sf_por
 set body_width $body_saved
 
+# ---------------------------------------------------------------- clamps
+row_cell sf_clamp {
+    {MPCL_a pfet_g5v0d10v5 100  0.5  10 lx_a  vs    vs    vs}
+    {MPCL_b pfet_g5v0d10v5 100  0.5  10 lx_b  vs    vs    vs}
+}
+finish_cell sf_clamp
+
 # ---------------------------------------------------------------- top cell
 load sf_matrix
 
@@ -525,6 +532,37 @@ drop $xp [list [dict get $bus_y vs] [port_y sf_por $y_por vs]]
 drop [expr {$xp + 1}] [list [dict get $bus_y gnd] [port_y sf_por $y_por gnd]]
 drop [expr {$xp + 2}] [list [dict get $bus_y por] [port_y sf_por $y_por por]]
 drop [expr {$xp + 3}] [list [dict get $bus_y por_n] [port_y sf_por $y_por por_n]]
+
+# Clamps under the switch row, left; lx_a rises into sa1's drain strap, lx_b
+# runs right under the row and rises into sb2's, and VS goes up on metal4
+# left of the row, clear of the bootstrap capacitors' metal4.
+set y_clamp [expr {-18.0 - [lindex [dict get $cell_size sf_clamp] 1]}]
+place sf_clamp 0.5 $y_clamp
+set y_cl_a  [port_y sf_clamp $y_clamp lx_a]
+set y_cl_b  [port_y sf_clamp $y_clamp lx_b]
+set y_cl_vs [port_y sf_clamp $y_clamp vs]
+set x_cl_a [expr {$x_first + 10.0}]
+set x_cl_b [expr {$x_first + 4 * $column_width + 10.0}]
+set y_strap [expr {([lindex $lower 0] + [lindex $lower 1]) / 2.0}]
+set x_cl_vs 12.0
+
+# via3 with pads on both metals
+proc pad3 {x y} {
+    rect metal3 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    rect metal4 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    via3 $x $y
+}
+
+vline $x_cl_a $y_cl_a $y_strap 1.0 metal4
+pad3 $x_cl_a $y_cl_a
+pad3 $x_cl_a $y_strap
+rect metal3 [expr {$x_cl_a + 20.0}] [expr {$y_cl_b - 0.2}] [expr {$x_cl_b + 0.4}] [expr {$y_cl_b + 0.2}]
+vline $x_cl_b $y_cl_b $y_strap 1.0 metal4
+pad3 $x_cl_b $y_cl_b
+pad3 $x_cl_b $y_strap
+vline $x_cl_vs $y_cl_vs [dict get $bus_y vs] 1.0 metal4
+pad3 $x_cl_vs $y_cl_vs
+pad3 $x_cl_vs [dict get $bus_y vs]
 
 # ---------------------------------------------------------------- output
 select top cell

@@ -232,37 +232,102 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ratio of 6.05 at ff_hot (scratch rerun of the harvest bench from the same
    calibration run).
 
+5.4 Reverse-charge window opened inside the flip
+   The window began after the largest current into CS, which is a 0.25 to
+   3 mA spike inside the flip rather than the rectifier's 36 uA peak, so the
+   printed ratios were 2 to 70 times low (reverse, first circuit, sample 4
+   at 0.0053 % against 0.39 %). The window now runs from the first reversal
+   of the pass-switch current before the comparator's own turn-off edge to
+   the end of the flip (tcltest cases with a spike inside the flip and with
+   a late turn-off).
+
+5.5 A flip counted from the enables alone
+   Three enable pulses with VPN held at 2.0 V counted as a complete triple
+   flip at 100 % (a case worked through the flip measurement). A flip now
+   counts only where VPN turns its sign (tcltest case).
+
+5.6 Start-up latches released at once
+   The start-up deck set each latch with .ic and uic at VS 0, which is no
+   latch state and drained within microseconds. Bench currents now push
+   every latch set until 25 ms. At first they were tied to the old node
+   names and, once the matrix was redrawn, pushed floating nodes of their
+   own: latch_sa1_held_v read 0.4 uV (startup, ss_cold). They now name the
+   driver cell's nodes as the matrix's extraction gives them.
+
+5.7 Diode shunt lost its clamp at 0 C
+   VS reached 2.10 V at ss_cold against the 2.0 V shunt (startup). A diode
+   with an emission coefficient of 0.02 loses its saturation current at
+   0 C. The shunt is now a behavioural exponential, 1 uA at 50 mV below the
+   corner's supply and ten times more every 23 mV.
+
+5.8 Search flips at 1 kHz gave another code
+   A first reverse deck ran its four search flips at 1 kHz to save time,
+   and the comparator then turned off about 80 us after the current's zero,
+   with several hundred microamperes of transducer current still flowing
+   during the steps; the search settled on code 11 at tt (scratch run),
+   where the harvest bench's 50 Hz calibration gives 15 to 17. The reverse
+   bench now calibrates at 50 Hz.
+
+5.9 vs_high set from the first instant of a restart
+   Mismatch sample 2 of the reverse bench at ff_hot saw no flip at VS 5.0 V
+   (reverse, ff_hot, two samples). The restart held VS at 5.0 V from its
+   first instant, so the operating point could leave vs_high set, and its
+   hysteresis then kept it set. Restarts above 4.0 V now raise VS from
+   4.0 V over their first millisecond, and the same sample flips at 75.8 %
+   (scratch rerun of its half-cycle deck).
+
+5.10 POR tripped by a flip at VS 2.0 V
+   The start-up at ss_cold stopped its first flip after two steps (startup,
+   ss_cold): vdd18 sat at 1.50 V with VS at 1.94 V, a step's load pulled it
+   to 1.47 V, and the POR's vdd18 sensor, whose trip lies just below that,
+   reset the logic in the Z step. The sensor now gets about 120 mV of
+   hysteresis once released, from a wider diode switched in by por_n, and
+   the same run completes a triple flip at 27.2 ms (startup, ss_cold).
+
 6. Open
 =======
 
 6.1 Sweeps ranked on flips during which the rectifier conducts
    In the 33 uH sweep, single codes far from the calibrated one read 84 to
    94 % against about 75 % for the calibrated code (sweep33, first two whole
-   runs, all corners; code 10 at tt in the first, codes 7 and 13 in the
-   second), and code 0 read 98 % at 500 uH (sweep500, tt, second run). In
-   the flip inspected (code 10, 33 uH, tt) the last step lasts so long that
-   VPN swings past -VS; the rectifier clamps it and conducts during the
-   flip, and the ring's return leaves |V after| near VS. Which codes do this
-   changes with the CB balance of the run. These are not clean triple flips,
-   and the sweep's best code should not be taken from them. Not fixed yet:
-   the sweep must refuse a flip during which a pass switch conducts. The
-   cal_gap rows stay open.
+   runs, all corners), and code 0 read 98 % at 500 uH (sweep500, tt). In
+   the flip inspected (code 10, 33 uH, tt) the last step lasted so long that
+   VPN swung past -VS and the rectifier conducted during the flip. The sweep
+   now refuses a code whose flips deliver more than 1 nC into VS, measured
+   on the IP's own supply current. No conducting flip has been met since,
+   so the refusal has not yet been seen to act on one.
 
 6.2 Residual comparator offset
-   Over 10 mismatch samples at tt the residual comparator's offset spans
-   -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. Each current
-   mirror in the path adds its threshold mismatch almost one for one. Longer
-   mirrors gave 2.3 mV but 103 ns of delay (scratch runs). Auto-zero during
-   the wait period is the planned fix. The row is reported, not bound.
+   Over 10 mismatch samples at tt the first comparator's offset spanned
+   -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. The redrawn
+   comparator spans -2.42 to 1.79 mV, sigma 1.37 mV (offset, tt, seeds 1 to
+   10), and three of ten samples are still outside 1.5 mV. More area or
+   auto-zero during the wait is the next step. The row is reported, not
+   bound.
 
 6.3 Residual comparator at VS 2.0 V
-   With VS at 2.0 V and the inputs at VS/2 the comparator never trips
-   (rescmp, ss_cold): it needs about 2 V between its input common mode and
-   VS. The search runs at any VS, so a node held near 2 V calibrates on the
-   grounded-terminal cases only.
+   With VS at 2.0 V and the inputs at VS/2 the first comparator never
+   tripped (rescmp, ss_cold): its NMOS common-gate input needed about 2.1 V
+   at its gate. The redrawn comparator has native common-gate inputs, a
+   PMOS fold and a clamped detector, and trips at both ends of the common
+   mode at tt, ss_cold and ff_hot (rescmp), but 9 of its 12 delays are over
+   the 50 ns budget, the worst 88 ns at ss_cold, and it still draws the
+   10 nA reference current with en low. The matrix's sense switches, 5 V
+   NMOS with their gate at VS, barely conduct at VS 2.0 V with VS/2 on them.
 
 6.4 vdd18 outside its window off the corners
-   DC sweeps give 1.644 V at ff with VS 2.2 V and about 2.00 V at ss with VS
-   5.0 V (scratch sweeps of sf_vreg), against 1.65 to 1.95 V. The reference
-   current rises with VS; a cascode in the reference is the planned fix.
-   The vs_cal and vs_high detectors have no hysteresis yet.
+   DC sweeps gave 1.644 V at ff with VS 2.2 V and about 2.00 V at ss with
+   VS 5.0 V (scratch sweeps of the first sf_vreg), against 1.65 to 1.95 V.
+   With the self-cascoded reference, the crossing runs read 1.62 V at
+   ff_hot_low (VS 2.0 V) and 1.61 V at ff_rc_high (VS 5.0 V, res and cap
+   high) on the vreg bench, and 1.58 V at ff_rc_high with the transducer
+   still (quiescent); see the records of runs outside CI. The follower's
+   gate is set by the 10 nA reference current, which falls at ff with high
+   resistors. Not fixed yet.
+
+6.5 CI time
+   A whole run of both configurations takes longer than the 30 minutes on
+   8 cores that CI aims at (see the README's CI table). Every calibration
+   from reset simulates five flips with the logic in the loop, and the
+   reverse row alone calibrates thirty times (ten samples at three
+   corners), about 9 CPU minutes each. Not fixed yet.

@@ -8,7 +8,7 @@
 # with the run it came from.
 
 set configs {
-    scuttle_flip "the whole interface, where the matrix is its extraction"
+    scuttle_flip "the whole interface on the schematics"
     sf_matrix    "the drawn switch matrix alone, extracted"
 }
 set readme_path README.md

@@ -158,13 +158,20 @@ are `make test`: the tcltest suite of the measurement package and the Icarus tes
 ## 7. Sign-off
 
 The project needs the `signoff` command, which judges what the project has built; the project
-writes no check of its own for what it checks. `signoff run signoff/scuttle_flip.toml` ends with
-one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
-failed is on the list of open items in `signoff/pending`, which CI prints. Each row there gives
-the best figure reached and what was tried.
+writes no check of its own for what it checks. It is run on two configurations:
+`signoff/scuttle_flip.toml` (the whole interface, kind models, with the matrix simulated from its
+extraction) and `signoff/sf_matrix.toml` (the drawn matrix alone, kind analog: DRC, LVS,
+extraction, its own flip bench and a planted layout fault). Each run ends with one verdict line,
+and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+list of open items in `signoff/pending`, which CI prints. Each row there gives the best figure
+reached and what was tried.
 
-The locked limits in `signoff/scuttle_flip.limits.toml` are a copy of the specification's and are
-never edited here.
+The locked limits in `signoff/scuttle_flip.limits.toml` and `signoff/sf_matrix.limits.toml` are
+copies of the specification's and are never edited here.
+
+The matrix is drawn by `layout/sf_matrix.tcl` with Magic's device generators, and `make layout`
+builds its GDS. `doc/sf_matrix_layout.png` is generated from that GDS by
+`layout/sf_matrix_png.py`.
 
 ## 8. CI time
 
@@ -180,3 +187,4 @@ within CI's time the 32-code sweeps run at the typical corner only, and that is 
 
 - `doc/design_review.rst`: the review findings, their fixes and the runs that cover them.
 - `doc/failures.rst`: design failures met on the way, with their fixes.
+- `doc/corners.rst`: records of the runs too long for CI.

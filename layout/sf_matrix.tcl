@@ -235,8 +235,7 @@ row_cell sf_drv {
 finish_cell sf_drv
 
 # ---------------------------------------------------------------- bootstrap
-# The capacitor array sits above the gate channel. A further device on gd
-# goes at the end of the list.
+# The capacitor array sits above the gate channel.
 row_cell sf_boot {
     {MNI   nfet_g5v0d10v5 1    0.5  1  off  on    gnd   gnd}
     {MNG1  nfet_g5v0d10v5 40   0.5  4  g    vs    gd    gnd}

@@ -42,9 +42,10 @@ The active rectifier charges CS through two pass PMOS, each switched by a self-b
 common-gate comparator that compares its transducer terminal with VS. The comparator turns the
 switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
 logic. A side is armed only if its switch still conducts one timer period (about 18 us at code
-0) after it turned on, so a glitch at turn-on starts no flip. The logic then runs the timer: the first period is a wait, and the next three are the
-steps A, Z and B of a falling flip (B, Z and A of a rising one), separated by the timer's tick,
-which keeps every switch open for 50 to 200 ns. Ten periods of blanking at the timer's longest
+0) after it turned on, so a glitch at turn-on starts no flip. The logic then runs the timer: the
+first period is a wait, and the next three are the steps A, Z and B of a falling flip (B, Z
+and A of a rising one), separated by the timer's tick, which keeps every switch open for 50 to
+200 ns. Ten periods of blanking at the timer's longest
 code follow, during which both comparators are ignored.
 
 At start-up the logic searches the 5-bit code from 10000, one decision a flip at the end of the
@@ -56,8 +57,8 @@ whatever VS is and once more when VS rises past vs_cal. code_force holds the cod
 
 In operation CB is never precharged: it settles by itself where a flip leaves its charge
 unchanged, near 0.6 of VS at 47 uH. Settling from 0 V takes hundreds of flips, so the benches
-start CB at that balance instead, each finding it from short restarts at 0.55 and 0.63 of VS
-(the drift a flip is linear in VB); the reverse bench starts it at 0.6 of VS.
+start CB at that balance instead. Each finds it from short restarts at 0.55 and 0.63 of VS,
+because the drift a flip is linear in VB. The reverse bench starts CB at 0.6 of VS.
 
 sa1, sa2 and sb1 pass nodes near 0.6 VS, where a transmission gate has little drive at VS
 2.0 V. Each is one NMOS whose gate is bootstrapped: a 14 pF capacitor charged to VS while the

@@ -58,7 +58,8 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
 .csparam t_release_s = {t_release}
-.option method=gear
+* reltol as in the other whole-interface benches, for CI's time
+.option method=gear reltol=3e-3
 .control
 set num_threads=1
 save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1.x) v(xtop.xmat.xdrv_sa1.xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)

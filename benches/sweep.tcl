@@ -18,8 +18,10 @@ lassign [dict get $boards $board] inductance resistance
 # ---------------------------------------------------------------- calibration from reset
 set table [sfh::calibrate cal $inductance $resistance {}]
 set cal_code [sfh::calibrated_code $table]
+# With CB empty the first search flips may leave VPN on its own side, and
+# such a flip is no flip; the restarts need the last two.
 set cal_flips [sfh::flips_of $table]
-if {[llength $cal_flips] < 5} {
+if {[llength $cal_flips] < 2} {
     error "sweep: [llength $cal_flips] flips in the calibration run"
 }
 sfb::print cal_code $cal_code %d

@@ -143,8 +143,12 @@ proc sfh::bridges {voltages} {
 }
 
 # ---------------------------------------------------------------- analysis
+# reltol is 3e-3 rather than the default 1e-3: a flip then takes about a
+# quarter fewer time points, which CI's time needs, and a restart's flip
+# efficiency moved by 0.15 points and its CB drift by 0.1 mV (scratch runs of
+# one restart at tt).
 proc sfh::control {name stop vectors} {
-    set text "\n.option method=gear\n.control\nset num_threads=1\n"
+    set text "\n.option method=gear reltol=3e-3\n.control\nset num_threads=1\n"
     append text "tran 10n $stop 0 20u\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"

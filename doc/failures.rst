@@ -284,6 +284,15 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    hysteresis once released, from a wider diode switched in by por_n, and
    the same run completes a triple flip at 27.2 ms (startup, ss_cold).
 
+5.11 Sweep refused its own calibration run
+   In a whole run both 500 uH sweeps that had finished, at tt and ss_cold,
+   stopped with fewer than five flips in their calibration runs (sweep500,
+   whole run stopped early). The flip measurement now drops a flip that
+   leaves VPN on its own side, as the first search flips with CB empty do
+   at 500 uH, and the sweep required all five. It now needs only the last
+   two, from which its restarts start; the calibration's end is still
+   judged by cal_done.
+
 6. Open
 =======
 
@@ -330,4 +339,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    8 cores that CI aims at (see the README's CI table). Every calibration
    from reset simulates five flips with the logic in the loop, and the
    reverse row alone calibrates thirty times (ten samples at three
-   corners), about 9 CPU minutes each. Not fixed yet.
+   corners). A run stopped early was heading past two hours, so the
+   whole-interface decks now run at reltol 3e-3 instead of the default
+   1e-3, about a quarter fewer time points a flip. Not fixed yet: each flip
+   still takes about 2,300 time points of about 20 ms each.

@@ -63,8 +63,17 @@ if {$mode eq "full"} {
     }
     sfb::run $names
     set ranking {}
+    # A code far from the right one may leave VPN on its own side: no flip,
+    # so nothing to rank.
     for {set code 0} {$code < 32} {incr code} {
-        lassign [sfh::single_flip [format rank_c%02d $code]] run_table flip
+        if {[catch {sfh::single_flip [format rank_c%02d $code]} found]} {
+            if {![string match "*shows 0 flips*" $found]} {
+                error $found
+            }
+            sfb::print [format rank_noflip_c%02d $code] 1 %d
+            continue
+        }
+        lassign $found run_table flip
         set delivered [sfh::delivered $run_table $flip]
         set efficiency [sfm::flip_efficiency $flip]
         if {$delivered <= $sfh::conduction_limit} {

@@ -229,4 +229,5 @@ bench names are the benches of the sign-off configuration.
      - Minor (bench)
      - Restarts above 4.0 V raise VS from 4.0 V over their first
        millisecond, as a node reaches 5.0 V from below.
-     - reverse at ff_hot
+     - reverse at ff_hot, where samples 2 and 4 still show no flip and
+       the row stays open

@@ -343,3 +343,23 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    whole-interface decks now run at reltol 3e-3 instead of the default
    1e-3, about a quarter fewer time points a flip. Not fixed yet: each flip
    still takes about 2,300 time points of about 20 ms each.
+
+6.6 No flip at VS 5.0 V in two reverse samples
+   In the last whole run, mismatch samples 2 and 4 of the reverse bench at
+   ff_hot calibrated (codes 13 and 12) but showed no flip in the measured
+   half-cycle at VS 5.0 V; the other eight read 0.56 to 0.67 %. Raising VS
+   from 4.0 V at the restart had mended sample 2 on an earlier circuit
+   (failure 5.9). Not found yet; vs_high rising below 5.0 V under this
+   sample's mismatch is the first suspect, since its nominal row reads
+   5.21 to 5.25 V but no mismatch run of the vreg bench used sign-off's
+   seeds.
+
+6.7 Calibrated code at 500 uH conducts at ss_cold
+   In the last whole run the 500 uH calibration at ss_cold (VS held at
+   4.0 V) settled on code 8, whose restarted flips delivered 1.44 nC into
+   VS, so the sweep refused the calibrated code itself (sweep500, ss_cold).
+   At tt and ff_hot it settled on codes 2 and 1 with no gap to the best
+   code judged. Not found yet. The reverse bench's searches at ss_cold,
+   with VS at 2.0 V, settled on codes 26 to 31 at 47 uH against 21 for the
+   harvest bench's at VS 4.0 V, so the search's decisions move with VS at
+   that corner.

@@ -176,13 +176,19 @@ builds its GDS. `doc/sf_matrix_layout.png` is generated from that GDS by
 
 ## 8. CI time
 
-The budget is 30 minutes on 8 cores; the last run took longer, as the table shows. To stay
-within CI's time the 32-code sweeps run at the typical corner only, and that is listed in
-`signoff/pending`.
+CI aims at 30 minutes on 8 cores, and the last whole run took longer, as the table shows. Each
+calibration from reset simulates five flips with the logic in the loop, and the reverse row
+calibrates thirty times (ten mismatch samples at three corners). A command bench runs its decks
+one at a time, so that no more ngspice runs than cores run at once.
 
 | Run | Wall time | CPU time |
 |---|---|---|
-| `.ci/run`, fresh clone, 8 cores | 44 min 31 s | 295 CPU minutes (user and system of the check) |
+| CI_ROW |
+
+The time of each bench in that run is below.
+
+<!-- ci-time: begin -->
+<!-- ci-time: end -->
 
 ## 9. Documents
 

@@ -332,7 +332,8 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    high) on the vreg bench, and 1.58 V at ff_rc_high with the transducer
    still (quiescent); see the records of runs outside CI. The follower's
    gate is set by the 10 nA reference current, which falls at ff with high
-   resistors. Not fixed yet.
+   resistors. The same records show sf_vreg drawing 115 to 120 nA at
+   ff_hot_low and ss_rc_low, over its budget of 100 nA. Not fixed yet.
 
 6.5 CI time
    A whole run of both configurations takes longer than the 30 minutes on

@@ -6,6 +6,7 @@
 
 .include $ROOT/spice/sf_top.spice
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/pace.spice
 
 * ---------------------------------------------------------------- forced latches
 * Set and reset node of each level-shifter latch in the matrix. A bench current
@@ -58,10 +59,11 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
 .csparam t_release_s = {t_release}
-* reltol as in the other whole-interface benches, for CI's time
-.option method=gear reltol=3e-3
+* solver and trtol as in the other whole-interface benches
+.option method=gear klu
 .control
 set num_threads=1
+set xtrtol=7
 save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1.x) v(xtop.xmat.xdrv_sa1.xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
 tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)

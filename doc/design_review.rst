@@ -231,3 +231,13 @@ bench names are the benches of the sign-off configuration.
        millisecond, as a node reaches 5.0 V from below.
      - reverse at ff_hot, where samples 2 and 4 still show no flip and
        the row stays open
+   * - 28
+     - The timer's linear ramp let ngspice take 0.6 us steps, and the latch
+       behind the timer comparator settled set inside one of them, up to
+       0.4 us early: flip efficiency moved by up to 4 points with solver
+       settings.
+     - Serious (bench)
+     - Whole-interface decks pace the simulator near 20 ns while a switch
+       enable or tick is high, with KLU, trtol 7 and reltol 1e-3.
+     - Scratch runs of the reverse half-cycle deck at tt against reltol
+       1e-4; every whole-interface bench

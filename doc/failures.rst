@@ -293,6 +293,21 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    two, from which its restarts start; the calibration's end is still
    judged by cal_done.
 
+5.12 Flip steps cut short inside one simulator step
+   The same half-cycle deck gave flip efficiencies from 73.9 to 78.1 % and
+   a third step of 3.25 to 3.79 us under solver settings that should agree,
+   KLU or Sparse, trtol 1 or 7, vntol 1e-6 or 1e-5 (scratch runs of the
+   reverse half-cycle deck at tt, code 17). The timer's ramp is a straight
+   line, so ngspice grew its step to 0.6 us, and in the step that crossed
+   the threshold the timer's latch settled set with CT still 36 mV above
+   it. A run at reltol 1e-4 gave 3.97, 3.93 and 3.93 us, close to the
+   3.90 us that the timer bench gives at code 17. The whole-interface decks
+   now pace the simulator at about 20 ns while a switch enable or tick is
+   high (benches/pace.spice), use KLU and keep trtol at 7, and return to
+   reltol 1e-3: the same deck then gives 3.95, 3.93 and 3.94 us and
+   77.58 %, within 0.2 points of the reltol 1e-4 run, in 22 s against 34 s.
+   Figures of earlier whole runs carry this error of up to about 4 points.
+
 6. Open
 =======
 

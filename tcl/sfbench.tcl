@@ -50,13 +50,14 @@ proc sfb::inline {path} {
 }
 
 # Header of every deck: the corner's models and cells from signoff, the kit
-# cells of the logic shell, then the top level.
+# cells of the logic shell, then the top level, the board and the step pacing.
 proc sfb::preamble {title} {
     set text "* $title\n"
     append text ".include [sfb::env SIGNOFF_HEADER]\n"
     append text ".include [sfb::env SIGNOFF_NETLIST]\n"
     append text [sfb::inline spice/sf_top.spice]
     append text [sfb::inline benches/board.spice]
+    append text [sfb::inline benches/pace.spice]
     return $text
 }
 

@@ -143,12 +143,13 @@ proc sfh::bridges {voltages} {
 }
 
 # ---------------------------------------------------------------- analysis
-# reltol is 3e-3 rather than the default 1e-3: a flip then takes about a
-# quarter fewer time points, which CI's time needs, and a restart's flip
-# efficiency moved by 0.15 points and its CB drift by 0.1 mV (scratch runs of
-# one restart at tt).
+# The solver is KLU, and trtol keeps its usual value of 7 where XSPICE would
+# cut it to 1 for the logic's d_cosim: with the step pacing of pace.spice a
+# restart then runs in two thirds of the time and its step widths agree
+# within 20 ns with a run at reltol 1e-4. reltol stays at 1e-3: at 3e-3 one
+# step of the same restart still ended 0.33 us short.
 proc sfh::control {name stop vectors} {
-    set text "\n.option method=gear reltol=3e-3\n.control\nset num_threads=1\n"
+    set text "\n.option method=gear klu\n.control\nset num_threads=1\nset xtrtol=7\n"
     append text "tran 10n $stop 0 20u\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"

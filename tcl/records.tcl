@@ -12,9 +12,15 @@ set crossing_corners {ss_cold ff_hot_low ss_rc_low ff_rc_high}
 set crossing_benches {ref_loop ref_start vreg cmp_start rect rescmp quiescent}
 set sweep_corners    {tt ss_cold ff_hot}
 
+# ngspice processes at once, eight unless SF_CORES asks for fewer
+set cores 8
+if {[info exists env(SF_CORES)] && [string is integer -strict $env(SF_CORES)]} {
+    set cores [expr {max(4, min(8, $env(SF_CORES)))}]
+}
+
 # ---------------------------------------------------------------- runs
-# At most eight ngspice processes at once: deck benches take one core each,
-# and the two sweeps run four decks each on two cores.
+# Deck benches take one core each, and each full sweep runs four decks at
+# once, so the sweeps run side by side on a quarter of the cores.
 proc simulate {folder benches corners args} {
     global config out
     set log [file join $out $folder.log]
@@ -130,9 +136,9 @@ proc crossings {} {
 }
 
 proc sweeps {} {
-    global sweep_corners env
+    global sweep_corners env cores
     set env(SF_JOBS) 4
-    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j 2
+    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j [expr {$cores / 4}]
     unset env(SF_JOBS)
     set table [figures sweeps]
     set rows {}
@@ -174,7 +180,8 @@ proc sweeps {} {
 proc mismatch {} {
     # The loss of each sample's code is read from the typical sweep's ranking
     # at one CB balance: the best ranked code's efficiency less this code's.
-    simulate mismatch {cal33 cal500} tt -j 8 --samples 10
+    global cores
+    simulate mismatch {cal33 cal500} tt -j $cores --samples 10
     set table [figures mismatch]
     set sweeps [figures sweeps]
     set rows {}

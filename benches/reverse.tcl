@@ -26,7 +26,7 @@ sfb::print search_vs_v $vs_search
 # The run restarts just after a rising flip has left VPN at 0.65 VS with CB
 # near its balance; the positive half follows, and its turn-off flips at the
 # calibrated code, forced through code_force.
-set vectors {v(xtop.off_p) v(vs)}
+set vectors {v(xtop.off_p) v(vs) v(xtop.vs_high)}
 set text [sfb::preamble "reverse charge at code $code"]
 append text [sfh::board $inductance $resistance [expr {0.6 * $vs}] $code [list [expr {0.65 * $vs}] 0]]
 append text [sfh::control half 10.4e-3 $vectors]
@@ -37,7 +37,9 @@ set time  [sfm::column $table time]
 set vpn   [sfm::column $table vpn]
 set flips [sfh::flips_of $table]
 if {[llength $flips] != 1} {
-    error "reverse: [llength $flips] flips, expected the falling one"
+    set flag [tcl::mathfunc::max {*}[sfm::column $table v(xtop.vs_high)]]
+    error "reverse: [llength $flips] flips, expected the falling one\
+        (vs_high reached [format %.2f $flag] V, VS [format %.3f [lindex [sfm::column $table v(vs)] end]] V)"
 }
 set flip [lindex $flips 0]
 

@@ -371,11 +371,12 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    seeds.
 
 6.7 Calibrated code at 500 uH conducts at ss_cold
-   In the last whole run the 500 uH calibration at ss_cold (VS held at
-   4.0 V) settled on code 8, whose restarted flips delivered 1.44 nC into
-   VS, so the sweep refused the calibrated code itself (sweep500, ss_cold).
-   At tt and ff_hot it settled on codes 2 and 1 with no gap to the best
-   code judged. Not found yet. The reverse bench's searches at ss_cold,
-   with VS at 2.0 V, settled on codes 26 to 31 at 47 uH against 21 for the
-   harvest bench's at VS 4.0 V, so the search's decisions move with VS at
-   that corner.
+   In the whole run before note 5.12 the 500 uH calibration at ss_cold (VS
+   held at 4.0 V) settled on code 8, whose restarted flips delivered
+   1.44 nC into VS, so the sweep refused the calibrated code itself
+   (sweep500, ss_cold). With the step pacing of note 5.12 the same bench
+   settles on code 4, judges codes 3 to 5 with none refused, and reads a
+   gap of 0 points at 86.78 % (sweep500, ss_cold, 8.5 min). The likely
+   cause is the steps cut short inside one simulator step, which move the
+   search's decisions; the old run was not taken apart flip by flip. This
+   note stays open until a whole run confirms it at every corner.

@@ -10,10 +10,10 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout test test-tcl test-logic logic-reset typical signoff check clean \
+.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset typical signoff check clean \
         records records-crossings records-sweeps records-mismatch
 
-all: netlists cosim layout
+all: netlists cosim layout extracted
 
 # ---------------------------------------------------------------- netlists
 netlists: $(NETLISTS)
@@ -42,12 +42,32 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(BUILD)/layout/sf_matrix.gds
 
-# magic writes its cells into build/layout and needs a writable home
-$(BUILD)/layout/sf_matrix.gds: layout/sf_matrix.tcl
+# magic writes its cells into build/layout and needs a writable home; beside
+# the GDS goes a point on each inner net, for the extraction below
+$(BUILD)/layout/sf_matrix.gds $(BUILD)/layout/sf_matrix.nets &: layout/sf_matrix.tcl
 	@mkdir -p $(@D) $(BUILD)/home
 	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  layout/sf_matrix.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
-	@test -s $@ || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $(BUILD)/layout/sf_matrix.gds && test -s $(BUILD)/layout/sf_matrix.nets || \
+	  { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# ---------------------------------------------------------------- extraction
+# The matrix for the whole-interface benches: Magic's flat extraction with
+# its wiring capacitance, then one device for each set of parallel fingers
+EXTRACTED := $(BUILD)/extract/sf_matrix.spice
+
+extracted: $(EXTRACTED)
+
+$(BUILD)/extract/sf_matrix.flat.spice: layout/sf_matrix_extract.tcl $(BUILD)/layout/sf_matrix.gds \
+                                       $(BUILD)/layout/sf_matrix.nets $(BUILD)/xschem/sf_matrix.spice
+	@mkdir -p $(@D) $(BUILD)/home
+	rm -f $@
+	HOME=$(abspath $(BUILD)/home) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/sf_matrix_extract.tcl < /dev/null > $(BUILD)/extract/magic.log 2>&1
+	@test -s $@ || { tail -20 $(BUILD)/extract/magic.log; exit 1; }
+
+$(EXTRACTED): $(BUILD)/extract/sf_matrix.flat.spice tcl/sfmerge.tcl
+	tclsh tcl/sfmerge.tcl $< $@
 
 # ---------------------------------------------------------------- cosimulation
 COSIM := $(BUILD)/cosim/sf_ctrl_shell.so

@@ -9,7 +9,9 @@
 .include $ROOT/benches/pace.spice
 
 * ---------------------------------------------------------------- forced latches
-* Set and reset node of each level-shifter latch in the matrix. A bench current
+* Set and reset node of each level-shifter latch in the matrix. The names are
+* those of the flat extracted matrix (the schematic's xdrv_sa1.x is xdrv_sa1_x
+* there), and they exist in no run under --schematic. A bench current
 * pushes each latch towards set while VS comes up and stops at t_release, once
 * VS has reached the shunt. It outweighs the latch's keeper and leak at low VS,
 * so the latches power up set, and the POR and then the enables must hold the
@@ -21,12 +23,12 @@ iset     vs     set    pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
 ireset   reset  0      pwl(0 {i_force} {t_release} {i_force} {t_release + 1u} 0)
 .ends latch_force
 
-xforce_sa1 xtop.xmat.xdrv_sa1.x xtop.xmat.xdrv_sa1.xb vs latch_force
-xforce_sa2 xtop.xmat.xdrv_sa2.x xtop.xmat.xdrv_sa2.xb vs latch_force
-xforce_sb1 xtop.xmat.xdrv_sb1.x xtop.xmat.xdrv_sb1.xb vs latch_force
-xforce_sb2 xtop.xmat.xdrv_sb2.x xtop.xmat.xdrv_sb2.xb vs latch_force
-xforce_sc1 xtop.xmat.xdrv_sc1.x xtop.xmat.xdrv_sc1.xb vs latch_force
-xforce_sc2 xtop.xmat.xdrv_sc2.x xtop.xmat.xdrv_sc2.xb vs latch_force
+xforce_sa1 xtop.xmat.xdrv_sa1_x xtop.xmat.xdrv_sa1_xb vs latch_force
+xforce_sa2 xtop.xmat.xdrv_sa2_x xtop.xmat.xdrv_sa2_xb vs latch_force
+xforce_sb1 xtop.xmat.xdrv_sb1_x xtop.xmat.xdrv_sb1_xb vs latch_force
+xforce_sb2 xtop.xmat.xdrv_sb2_x xtop.xmat.xdrv_sb2_xb vs latch_force
+xforce_sc1 xtop.xmat.xdrv_sc1_x xtop.xmat.xdrv_sc1_xb vs latch_force
+xforce_sc2 xtop.xmat.xdrv_sc2_x xtop.xmat.xdrv_sc2_xb vs latch_force
 
 * ---------------------------------------------------------------- transducer
 ipz      itr_n  pz_p   sin(0 40u 50 0 0 0)
@@ -64,7 +66,7 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 .control
 set num_threads=1
 set xtrtol=7
-save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1.x) v(xtop.xmat.xdrv_sa1.xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1_x) v(xtop.xmat.xdrv_sa1_xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
 tran 10n 55m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
@@ -72,7 +74,7 @@ meas tran vs_top max v(vs)
 echo vs_max_v = $&vs_top
 
 * latch sa1, set side minus reset side: held set, then reset by the POR
-let latch = v(xtop.xmat.xdrv_sa1.x) - v(xtop.xmat.xdrv_sa1.xb)
+let latch = v(xtop.xmat.xdrv_sa1_x) - v(xtop.xmat.xdrv_sa1_xb)
 let held_from = t_release_s - 5m
 let held_to = t_release_s - 0.1m
 let free_from = t_release_s + 2m

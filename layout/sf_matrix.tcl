@@ -343,6 +343,22 @@ proc shift {cell x} {
     return [expr {$x - [lindex [dict get $cell_origin $cell] 0]}]
 }
 
+# The GDS labels only the ports. Each inner net gets a point on its metal3
+# track under its flat schematic name, written to sf_matrix.nets and not to
+# the GDS, so that the extraction for simulation can name it.
+set anchors {}
+proc anchor {net x y} {
+    global anchors
+    lappend anchors [format "%-16s %10.3f %10.3f" $net $x $y]
+}
+
+# a cell's inner nets, at the left end of their tracks
+proc anchor_cell {cell instance x_cell y_cell nets} {
+    foreach net $nets {
+        anchor ${instance}_$net [expr {[shift $cell $x_cell] + 1.0}] [port_y $cell $y_cell $net]
+    }
+}
+
 # ---------------------------------------------------------------- switch row
 # Columns left to right; on each, the source net is on the upper strap and
 # the drain net on the lower. lx_a is split by cb_n and joined on metal4.
@@ -375,6 +391,7 @@ foreach column $columns {
     set x0 [expr {$x_first + $i * $column_width}]
     set gate_net g_$name
     track $y_gate [expr {$x0 + 0.5}] [expr {$x0 + $column_width - 0.5}]
+    anchor $gate_net [expr {$x0 + 1.0}] $y_gate
 
     # power switch
     set shape [device MSN_$name nfet_g5v0d10v5 $width 0.5 $fingers [expr {$x0 + 25.0}] 0 viagt 100]
@@ -488,6 +505,8 @@ foreach net $buses {
     if {$net ne "por"} {
         box values 1um [expr {$y - 0.4}]um 3um [expr {$y + 0.4}]um
         label $net c metal3
+    } else {
+        anchor $net 2.0 $y
     }
     incr k
 }
@@ -498,6 +517,7 @@ foreach column $columns {
     set x0 [expr {$x_first + $i * $column_width}]
     set xs [expr {[shift sf_drv $x0] + $body_width + 1.0}]
     place sf_drv $x0 $y_drv
+    anchor_cell sf_drv xdrv_$name $x0 $y_drv {enb x xb y}
     set y_vs   [port_y sf_drv $y_drv vs]
     set y_gndd [port_y sf_drv $y_drv gnd]
     set y_out  [port_y sf_drv $y_drv drv]
@@ -507,6 +527,8 @@ foreach column $columns {
     drop [expr {$xs + 5}] [list [dict get $bus_y en_$name] [port_y sf_drv $y_drv en]]
     if {$booted} {
         place sf_boot $x0 $y_boot
+        anchor_cell sf_boot xboot_$name $x0 $y_boot {off gd bb z bt}
+        anchor drv_$name [expr {[shift sf_drv $x0] + 1.0}] $y_out
         drop $xs [list [dict get $bus_y vs] $y_vs [port_y sf_boot $y_boot vs]]
         drop [expr {$xs + 1}] [list [dict get $bus_y gnd] $y_gndd [port_y sf_boot $y_boot gnd] $y_gnd]
         drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on]]
@@ -567,4 +589,8 @@ pad3 $x_cl_vs [dict get $bus_y vs]
 select top cell
 save sf_matrix
 gds write sf_matrix.gds
+
+set channel [open sf_matrix.nets w]
+puts $channel [join $anchors \n]
+close $channel
 quit -noprompt

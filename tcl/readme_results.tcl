@@ -10,7 +10,7 @@
 # its CPU time.
 
 set configs {
-    scuttle_flip "the whole interface on the schematics"
+    scuttle_flip "the whole interface, its matrix extracted"
     sf_matrix    "the drawn switch matrix alone, extracted"
 }
 set readme_path README.md

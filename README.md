@@ -83,7 +83,15 @@ The IP has the ports below. Digital ports are in the vdd18 domain.
 ## 4. Verification
 
 Every bench simulates the transistor netlists at the corner it is run at, with the logic in
-the loop through d_cosim. The whole-interface benches are listed below.
+the loop through d_cosim. The switch matrix is simulated as drawn and the other blocks from
+their schematics. `make extracted` reads the matrix's GDS into Magic, extracts it flat with
+its wiring capacitance, and merges each set of parallel fingers or capacitor units into one
+device with m. Its 472 devices become the schematic's 137, and all 515 wiring capacitors
+(8.22 pF) are kept. Inner nets take their flat schematic names (xdrv_sa1.x becomes
+xdrv_sa1_x), from a point on each net that the layout script writes beside the GDS.
+Sign-off matches this netlist against the schematic before it simulates it.
+
+The whole-interface benches are listed below.
 
 | Bench | Content |
 |---|---|
@@ -116,8 +124,8 @@ These values are typical of shielded SMD parts, not of a chosen part number.
 
 The tables below are the specification tables of the last whole sign-off run, from a fresh clone
 of 78319b5 (the CI row below). Every figure is simulated on the transistor netlists at the corner
-it names; none is typed in. The whole interface simulates the matrix's schematic, and every
-figure of the matrix's own table comes from its extracted layout. In that run the two
+it names; none is typed in. In that run the whole interface still simulated the matrix's
+schematic, and every figure of the matrix's own table came from its extracted layout. The two
 reference-resistor faults could not be planted, because their patch no longer applied to the
 redrawn reference sheet; the patch was made again after the run.
 

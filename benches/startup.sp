@@ -11,7 +11,9 @@
 * ---------------------------------------------------------------- forced latches
 * Set and reset node of each level-shifter latch in the matrix. The names are
 * those of the flat extracted matrix (the schematic's xdrv_sa1.x is xdrv_sa1_x
-* there), and they exist in no run under --schematic. A bench current
+* there). Under --schematic they name no node of the matrix, and the forces
+* then push floating nodes of their own, which ngspice accepts silently.
+* A bench current
 * pushes each latch towards set while VS comes up and stops at t_release, once
 * VS has reached the shunt. It outweighs the latch's keeper and leak at low VS,
 * so the latches power up set, and the POR and then the enables must hold the

@@ -694,3 +694,12 @@ C {devices/lab_pin.sym} 480 1910 0 1 {name=l305 lab=gnd}
 C {devices/lab_pin.sym} 480 1880 0 1 {name=l306 lab=gnd}
 C {devices/lab_pin.sym} 440 1880 0 0 {name=l307 lab=dlb}
 T {logic} 400 1918 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 2020 0 0 {name=C4 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1990 0 1 {name=l400 lab=q}
+C {devices/lab_pin.sym} 200 2050 0 1 {name=l401 lab=gnd}
+T {50 fF: a flip's droop of vdd18 strands charge} 140 2058 0 0 0.2 0.2 {}
+T {in the pull-up stacks, which can set q} 140 2078 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 2020 0 0 {name=C5 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 1990 0 1 {name=l402 lab=qb}
+C {devices/lab_pin.sym} 460 2050 0 1 {name=l403 lab=gnd}
+T {the same on qb} 400 2058 0 0 0.2 0.2 {}

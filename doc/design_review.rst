@@ -241,3 +241,11 @@ bench names are the benches of the sign-off configuration.
        enable or tick is high, with KLU, trtol 7 and reltol 1e-3.
      - Scratch runs of the reverse half-cycle deck at tt against reltol
        1e-4; every whole-interface bench
+   * - 29
+     - A flip's droop of vdd18 (1.66 to 1.45 V at ff_hot) left charge on the
+       inner node of the timer latch's set stack, which set the latch when
+       the delayed tick opened the stack: a 46 ns step.
+     - Serious
+     - 50 fF on q and on qb.
+     - Restart deck of the 33 uH full sweep at ff_hot, rerun; sweep33 at
+       ff_hot; timer

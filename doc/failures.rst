@@ -151,6 +151,20 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    it stays below the threshold, and the comparator keeps setting the latch,
    until the latch has resolved.
 
+3.9 Timer latch set by charge stranded in its pull-up stack
+   In the full 33 uH sweep at ff_hot, one restart of the calibrated code 17
+   flipped 109 %, its Z step lasting 46 ns, which moved the code's CB
+   balance to 2.26 V and its figure to 73.3 % against 79.7 % for code 16
+   (records sweep, ff_hot, with the step pacing of note 5.12). A flip pulls
+   vdd18 down from 1.66 to 1.45 V at that corner, and the node between the
+   series PMOS of the latch's set stack stayed at 1.66 V while they were
+   off. When the delayed tick fell and opened the stack, that charge,
+   shared onto the few femtofarads of q, set the latch with the comparator
+   still low. 50 fF of MIM capacitance on q and on qb keeps the share below
+   a threshold, and the same restart deck flips 80.0 % with steps of 3.18,
+   3.16 and 3.13 us (scratch rerun of the restart deck with the sign-off
+   run's settings). The timer's widths moved by under 0.1 % (timer, tt).
+
 4. Switch matrix
 ================
 

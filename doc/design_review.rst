@@ -238,14 +238,15 @@ bench names are the benches of the sign-off configuration.
        settings.
      - Serious (bench)
      - Whole-interface decks pace the simulator near 20 ns while a switch
-       enable or tick is high, with KLU, trtol 7 and reltol 1e-3.
+       enable is high and near 2 ns through the dead time, with KLU, trtol 7
+       and reltol 1e-3.
      - Scratch runs of the reverse half-cycle deck at tt against reltol
        1e-4; every whole-interface bench
    * - 29
-     - A flip's droop of vdd18 (1.66 to 1.45 V at ff_hot) left charge on the
-       inner node of the timer latch's set stack, which set the latch when
-       the delayed tick opened the stack: a 46 ns step.
-     - Serious
-     - 50 fF on q and on qb.
-     - Restart deck of the 33 uH full sweep at ff_hot, rerun; sweep33 at
-       ff_hot; timer
+     - At trtol 7 the timer latch, of a few femtofarads, settled set within
+       one 2.5 ns simulator step as the delayed tick fell: a 46 ns step and a
+       6-point gap at ff_hot.
+     - Serious (bench)
+     - 50 fF on q and on qb; the dead time paced at 50 MHz.
+     - Restart decks of the 33 uH full sweep and of the harvest bench at
+       ff_hot against trtol 1; sweep33 and harvest at ff_hot; timer

@@ -151,19 +151,18 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    it stays below the threshold, and the comparator keeps setting the latch,
    until the latch has resolved.
 
-3.9 Timer latch set by charge stranded in its pull-up stack
+3.9 Timer latch settled within one simulator step
    In the full 33 uH sweep at ff_hot, one restart of the calibrated code 17
    flipped 109 %, its Z step lasting 46 ns, which moved the code's CB
    balance to 2.26 V and its figure to 73.3 % against 79.7 % for code 16
-   (records sweep, ff_hot, with the step pacing of note 5.12). A flip pulls
-   vdd18 down from 1.66 to 1.45 V at that corner, and the node between the
-   series PMOS of the latch's set stack stayed at 1.66 V while they were
-   off. When the delayed tick fell and opened the stack, that charge,
-   shared onto the few femtofarads of q, set the latch with the comparator
-   still low. 50 fF of MIM capacitance on q and on qb keeps the share below
-   a threshold, and the same restart deck flips 80.0 % with steps of 3.18,
-   3.16 and 3.13 us (scratch rerun of the restart deck with the sign-off
-   run's settings). The timer's widths moved by under 0.1 % (timer, tt).
+   (records sweep, ff_hot). Inside one 2.5 ns step, as the delayed tick
+   fell, the timer latch settled set with the comparator low. The same deck
+   at trtol 1 flips 80.1 % with steady steps, so the simulator's step
+   control at the benches' trtol of 7 let it happen, not the circuit
+   (scratch reruns of the restart deck). A latch of a few femtofarads gives
+   it that freedom, so q and qb now carry 50 fF of MIM capacitance each,
+   and at trtol 7 the deck flips 80.0 % with steps within 0.03 us of the
+   trtol 1 run. The timer's widths moved by under 0.1 % (timer, tt).
 
 4. Switch matrix
 ================
@@ -316,11 +315,17 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    the threshold the timer's latch settled set with CT still 36 mV above
    it. A run at reltol 1e-4 gave 3.97, 3.93 and 3.93 us, close to the
    3.90 us that the timer bench gives at code 17. The whole-interface decks
-   now pace the simulator at about 20 ns while a switch enable or tick is
-   high (benches/pace.spice), use KLU and keep trtol at 7, and return to
+   now pace the simulator at about 20 ns while a switch enable is high
+   (benches/pace.spice), use KLU and keep trtol at 7, and return to
    reltol 1e-3: the same deck then gives 3.95, 3.93 and 3.94 us and
    77.58 %, within 0.2 points of the reltol 1e-4 run, in 22 s against 34 s.
-   Figures of earlier whole runs carry this error of up to about 4 points.
+   trtol 1 would take 2.7 times as long. At ff_hot a first step then still
+   lasted 5.4 us against 4.1 us (harvest, ff_hot, a CB balance restart):
+   a 26 ns step through the tick pulse left CT above vdd18 and the pulse
+   26 ns long. The dead time, from tick until the delayed tick falls, is
+   now paced at 50 MHz, and the restart's steps read 4.10, 4.08 and
+   4.08 us against 4.09, 4.08 and 4.08 us at trtol 1. Figures of earlier
+   whole runs carry errors of up to about 4 points from this.
 
 6. Open
 =======

@@ -394,10 +394,9 @@ T {latch, 3-high stack} 2070 1575 0 0 0.2 0.2 {}
 T {latch} 2230 1735 0 0 0.2 0.2 {}
 T {latch} 2390 1735 0 0 0.2 0.2 {}
 T {latch} 2070 1735 0 0 0.2 0.2 {}
-T {50 fF: a flip's droop of
-vdd18 strands charge in
-the pull-up stacks, which
-can set q} 2640 1745 0 0 0.2 0.2 {}
+T {50 fF: a latch node of a few
+fF settled set within one
+simulator step at trtol 7} 2640 1745 0 0 0.2 0.2 {}
 T {logic} 2970 1335 0 0 0.2 0.2 {}
 T {logic} 2970 1735 0 0 0.2 0.2 {}
 T {drives the logic

@@ -238,7 +238,7 @@ bench names are the benches of the sign-off configuration.
        settings.
      - Serious (bench)
      - Whole-interface decks pace the simulator near 20 ns while a switch
-       enable is high and near 2 ns through the dead time, with KLU, trtol 7
+       enable is high or the timer runs at the flip code, with KLU, trtol 7
        and reltol 1e-3.
      - Scratch runs of the reverse half-cycle deck at tt against reltol
        1e-4; every whole-interface bench
@@ -247,6 +247,6 @@ bench names are the benches of the sign-off configuration.
        one 2.5 ns simulator step as the delayed tick fell: a 46 ns step and a
        6-point gap at ff_hot.
      - Serious (bench)
-     - 50 fF on q and on qb; the dead time paced at 50 MHz.
+     - 50 fF on q and on qb; the period before the first step paced too.
      - Restart decks of the 33 uH full sweep and of the harvest bench at
        ff_hot against trtol 1; sweep33 and harvest at ff_hot; timer

@@ -161,8 +161,8 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    control at the benches' trtol of 7 let it happen, not the circuit
    (scratch reruns of the restart deck). A latch of a few femtofarads gives
    it that freedom, so q and qb now carry 50 fF of MIM capacitance each,
-   and at trtol 7 the deck flips 80.0 % with steps within 0.03 us of the
-   trtol 1 run. The timer's widths moved by under 0.1 % (timer, tt).
+   and at trtol 7 with the pacing of note 5.12 the deck flips 80.05 % with
+   steps within 0.01 us of the trtol 1 run. The timer's widths moved by under 0.1 % (timer, tt).
 
 4. Switch matrix
 ================
@@ -320,12 +320,14 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    reltol 1e-3: the same deck then gives 3.95, 3.93 and 3.94 us and
    77.58 %, within 0.2 points of the reltol 1e-4 run, in 22 s against 34 s.
    trtol 1 would take 2.7 times as long. At ff_hot a first step then still
-   lasted 5.4 us against 4.1 us (harvest, ff_hot, a CB balance restart):
-   a 26 ns step through the tick pulse left CT above vdd18 and the pulse
-   26 ns long. The dead time, from tick until the delayed tick falls, is
-   now paced at 50 MHz, and the restart's steps read 4.10, 4.08 and
-   4.08 us against 4.09, 4.08 and 4.08 us at trtol 1. Figures of earlier
-   whole runs carry errors of up to about 4 points from this.
+   lasted 5.4 us against 4.1 us (harvest, ff_hot, a CB balance restart and
+   the measured run's first flip): the timer's period at the flip code
+   before the first step was unpaced, its trip and reset fell inside one
+   26 ns step, and CT was left 0.16 V above vdd18. That period is now paced
+   too (blanking and qualification, at code 0, are not), and the restart's
+   steps read 4.08, 4.08 and 4.08 us against 4.09, 4.08 and 4.08 us at
+   trtol 1 (scratch reruns). Figures of earlier whole runs carry errors of
+   up to about 4 points from this.
 
 6. Open
 =======

@@ -107,9 +107,9 @@ A command bench runs its decks one at a time, because sign-off gives each run on
 record runs below may ask for more through SF_JOBS.
 
 The whole-interface decks run KLU with reltol 1e-3 and trtol 7, and pace the simulator near
-20 ns while a switch enable or tick is high (`benches/pace.spice`). Without the pacing the
-flip timer's trip fell inside one long simulator step and flip efficiency moved by up to
-4 points with solver settings (Failures, section 5.12).
+20 ns while a switch enable is high or the timer runs at the flip code (`benches/pace.spice`).
+Without the pacing the flip timer's trip fell inside one long simulator step and flip
+efficiency moved by up to 4 points with solver settings (Failures, sections 3.9 and 5.12).
 
 Runs too long for CI are make targets, written into `doc/corners.rst` by `tcl/records.tcl` from
 the configuration `records/records.toml`: `make records-crossings` (each block's bench at the

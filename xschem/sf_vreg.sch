@@ -16,11 +16,11 @@ C {devices/opin.sym} 2560 -650 0 0 {name=p5 lab=rst_n}
 C {devices/opin.sym} 2060 -320 0 0 {name=p6 lab=por_n}
 C {devices/opin.sym} 460 640 0 0 {name=p7 lab=vs_cal}
 C {devices/opin.sym} 460 940 0 0 {name=p8 lab=vs_high}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -880 0 0 {name=M1 W=32 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -920 0 0 {name=M1 W=80 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -880 0 0 {name=M2 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -880 0 0 {name=M2 W=9 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -46,7 +46,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -120 -720 0 0 {name=C3 model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -500 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=20 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -880 0 0 {name=M8 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 -880 0 0 {name=M8 W=9 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,7 +55,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 -560 0 0 {name=C2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -880 0 0 {name=M10 W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1800 -880 0 0 {name=M10 W=9 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,9 +109,9 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_0p35.sym} -500 200 0 0 {name=Rhigh_hyst L=2913 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po_0p35.sym} -500 320 0 0 {name=Rcal_hyst L=3000 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 470 0 0 {name=Rtop L=49302 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 760 0 0 {name=Rmid L=19745 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} -500 920 0 0 {name=Rbot L=28040 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 470 0 0 {name=Rtop L=43992 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 760 0 0 {name=Rmid L=21926 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -500 920 0 0 {name=Rbot L=31169 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -260 200 0 1 {name=Mhigh_hyst W=0.42 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,11 +123,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {xschem/sf_vsdet.sym} 300 510 0 0 {name=xcal}
 C {xschem/sf_vsdet.sym} 300 810 0 0 {name=xhigh}
 T {Bias from the reference} -800 -1140 0 0 0.3 0.3 {}
-T {receives ib_reg; large,
-as its mismatch moves
-the VS flags} -540 -810 0 0 0.2 0.2 {}
+T {receives ib_reg; two 80/20
+units in series, W/L 2 as
+before, 3200 um2 because its
+mismatch moves the VS flags} -540 -800 0 0 0.2 0.2 {}
+T {9/4, as the series diode M1 gives one
+device about 10 % less current} -160 -970 0 0 0.2 0.2 {}
 T {10 nA into the gate stack} -160 -900 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} -580 -880 0 1 {name=l1 lab=vs}
+C {devices/lab_pin.sym} -580 -920 0 1 {name=l1 lab=vs}
 C {devices/lab_pin.sym} -280 -880 0 1 {name=l2 lab=vs}
 T {Logic supply} -100 -1140 0 0 0.3 0.3 {}
 T {diode matched to M4, wide for headroom
@@ -155,7 +158,7 @@ C {devices/lab_pin.sym} 120 -700 0 1 {name=l9 lab=gnd}
 C {devices/lab_pin.sym} 120 -400 0 1 {name=l10 lab=gnd}
 T {Power-on reset} 700 -1140 0 0 0.3 0.3 {}
 T {high once ib_reg
-flows} 940 -900 0 0 0.2 0.2 {}
+flows; 9/4 as M2} 940 -900 0 0 0.2 0.2 {}
 T {off-state leakage
 holds ref_ok low
 without bias} 940 -360 0 0 0.2 0.2 {}
@@ -188,7 +191,7 @@ C {devices/lab_pin.sym} 1420 -760 0 0 {name=l21 lab=vs}
 C {devices/lab_pin.sym} 1420 -400 0 1 {name=l22 lab=gnd}
 C {devices/lab_pin.sym} 1520 -400 0 0 {name=l23 lab=gnd}
 T {10 nA load of the
-vdd18 sensor} 1940 -900 0 0 0.2 0.2 {}
+vdd18 sensor; 9/4 as M2} 1940 -900 0 0 0.2 0.2 {}
 T {wide, trips vdd18
 near 1.35 V with M12} 1940 -600 0 0 0.2 0.2 {}
 T {diode, raises the
@@ -230,7 +233,7 @@ MOhm in all,
 27 nA at VS
 2.5 V} -720 420 0 0 0.2 0.2 {}
 T {vs_cal rises
-near 3.05 V} -720 720 0 0 0.2 0.2 {}
+near 3.10 V} -720 720 0 0 0.2 0.2 {}
 T {vs_high
 rises near
 5.25 V} -720 880 0 0 0.2 0.2 {}
@@ -266,11 +269,32 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1880 -300 0 0 {name=M24 W=8 L=0.5 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -840 0 0 {name=M1_2 W=80 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/res_high_po_0p35.sym} 620 -760 0 0 {name=Rst L=9000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -400 0 0 {name=Mst W=0.42 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {switch, on while
 released} 1925 -328 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1900 -400 0 1 {name=l58 lab=gnd}
 C {devices/lab_pin.sym} 1900 -300 0 1 {name=l59 lab=gnd}
 C {devices/lab_pin.sym} 1860 -300 0 0 {name=l60 lab=por_n}
+C {devices/lab_pin.sym} -580 -840 0 1 {name=l61 lab=vs}
+C {devices/lab_pin.sym} 620 -820 0 1 {name=l62 lab=ib_reg}
+C {devices/lab_pin.sym} 580 -400 0 0 {name=l63 lab=ref_bad}
+C {devices/lab_pin.sym} 620 -400 0 1 {name=l64 lab=gnd}
+C {devices/lab_pin.sym} 600 -760 0 0 {name=l65 lab=gnd}
+C {devices/lab_pin.sym} 620 -560 0 1 {name=l66 lab=assist}
+T {pulls ib_reg down until ref_ok
+rises, since the large flag mirror
+would slew on 10 nA alone} 650 -800 0 0 0.2 0.2 {}
+T {copy of R1, about 10 MOhm,
+0.1 to 0.2 uA at VS 2 V} 650 -700 0 0 0.2 0.2 {}
+T {off once running} 650 -380 0 0 0.2 0.2 {}
 N -900 -1000 -580 -1000 {lab=vs}
 N -580 -1000 -280 -1000 {lab=vs}
 N -280 -1000 120 -1000 {lab=vs}
@@ -283,7 +307,8 @@ N 2120 -1000 2700 -1000 {lab=vs}
 N -900 -200 -280 -200 {lab=gnd}
 N -280 -200 120 -200 {lab=gnd}
 N 120 -200 300 -200 {lab=gnd}
-N 300 -200 820 -200 {lab=gnd}
+N 300 -200 620 -200 {lab=gnd}
+N 620 -200 820 -200 {lab=gnd}
 N 820 -200 940 -200 {lab=gnd}
 N 940 -200 1120 -200 {lab=gnd}
 N 1120 -200 1420 -200 {lab=gnd}
@@ -293,12 +318,19 @@ N 1820 -200 1900 -200 {lab=gnd}
 N 1900 -200 2120 -200 {lab=gnd}
 N 2120 -200 2420 -200 {lab=gnd}
 N 2420 -200 2700 -200 {lab=gnd}
-N -580 -1000 -580 -910 {lab=vs}
+N -580 -1000 -580 -950 {lab=vs}
+N -580 -890 -580 -870 {lab=#net4}
 N -280 -1000 -280 -910 {lab=vs}
-N -580 -850 -580 -800 {lab=ib_reg}
+N -580 -810 -580 -800 {lab=ib_reg}
+N 620 -820 620 -790 {lab=ib_reg}
+N 620 -730 620 -560 {lab=assist}
+N 620 -560 620 -430 {lab=assist}
+N 620 -370 620 -200 {lab=gnd}
 N -660 -800 -580 -800 {lab=ib_reg}
-N -660 -880 -660 -800 {lab=ib_reg}
-N -660 -880 -620 -880 {lab=ib_reg}
+N -660 -920 -660 -840 {lab=ib_reg}
+N -660 -840 -660 -800 {lab=ib_reg}
+N -660 -920 -620 -920 {lab=ib_reg}
+N -660 -840 -620 -840 {lab=ib_reg}
 N -900 -800 -660 -800 {lab=ib_reg}
 N -580 -800 -360 -800 {lab=ib_reg}
 N -360 -880 -360 -800 {lab=ib_reg}

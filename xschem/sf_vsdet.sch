@@ -16,11 +16,11 @@ C {devices/ipin.sym} 580 -120 0 0 {name=p5 lab=nb}
 C {devices/ipin.sym} -200 -120 0 0 {name=p6 lab=in}
 C {devices/opin.sym} 300 -180 0 0 {name=p7 lab=trip}
 C {devices/opin.sym} 1600 -270 0 0 {name=p8 lab=out}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -420 0 0 {name=Mload W=64 L=16 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -480 0 0 {name=Mload W=160 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -320 0 0 {name=Mloadc W=128 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=Mloadc W=128 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -28,7 +28,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -120 0 0 {name=Min W=32 L=16 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 20 -20 0 0 {name=Rs L=37000 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 20 -20 0 0 {name=Rs L=44000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -420 0 0 {name=Mgain W=0.42 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -53,25 +53,32 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1500 -120 0 0 {name=Mbn2 W=0.42 L=1 nf=1 mul
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=Mload_2 W=160 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {Threshold} -300 -700 0 0 0.3 0.3 {}
-T {twice the reference current from the
-32/16 diode it mirrors; large for
-matching} 140 -460 0 0 0.2 0.2 {}
+T {twice the current of the diode it
+mirrors; two 160/20 units in series,
+W/L 4 as before, 6400 um2 because
+its mismatch moves the trip} 140 -520 0 0 0.2 0.2 {}
 T {self-cascode, W/L 32 times that of
 Mload, so the load current stays
-flat with VS} 140 -340 0 0 0.2 0.2 {}
+flat with VS} 140 -320 0 0 0.2 0.2 {}
 T {same current density as the
 reference diode, so Vgs tracks it;
 large for matching} 140 -140 0 0 0.2 0.2 {}
-T {a PTAT drop of 4.1 times R1 of the
+T {a PTAT drop of 4.9 times R1 of the
 reference at twice its current; it
 cancels the fall of Vgs with
 temperature and process, and was set
-by runs at the three corners} 140 0 0 0 0.2 0.2 {}
+by runs at the three corners and at
+0 and 70 C} 140 0 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 -20 0 0 {name=l1 lab=gnd}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=l2 lab=vs}
-C {devices/lab_pin.sym} 20 -320 0 1 {name=l3 lab=vs}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=l2 lab=vs}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l3 lab=vs}
 C {devices/lab_pin.sym} 20 -120 0 1 {name=l4 lab=gnd}
+C {devices/lab_pin.sym} 20 -400 0 1 {name=l11 lab=vs}
 T {Gain stage} 600 -700 0 0 0.3 0.3 {}
 T {trip only falls to the drop across Rs, near 0.6 V, so a PMOS
 stage against a nanoamp sink restores a full swing.} 600 -660 0 0 0.2 0.2 {}
@@ -102,16 +109,19 @@ N 1520 120 1600 120 {lab=gnd}
 N 960 -520 1120 -520 {lab=vdd18}
 N 1120 -520 1520 -520 {lab=vdd18}
 N 1520 -520 1600 -520 {lab=vdd18}
-N 20 -560 20 -450 {lab=vs}
-N 20 -390 20 -350 {lab=#net1}
-N 20 -290 20 -220 {lab=trip}
+N 20 -560 20 -510 {lab=vs}
+N 20 -450 20 -430 {lab=#net5}
+N 20 -370 20 -330 {lab=#net1}
+N 20 -270 20 -220 {lab=trip}
 N 20 -220 20 -150 {lab=trip}
 N 20 -90 20 -50 {lab=#net2}
 N 20 10 20 120 {lab=gnd}
-N -60 -420 -20 -420 {lab=ib}
-N -60 -420 -60 -370 {lab=ib}
-N -60 -370 -60 -320 {lab=ib}
-N -60 -320 -20 -320 {lab=ib}
+N -60 -480 -20 -480 {lab=ib}
+N -60 -480 -60 -400 {lab=ib}
+N -60 -400 -20 -400 {lab=ib}
+N -60 -400 -60 -370 {lab=ib}
+N -60 -370 -60 -300 {lab=ib}
+N -60 -300 -20 -300 {lab=ib}
 N -200 -370 -60 -370 {lab=ib}
 N -200 -120 -20 -120 {lab=in}
 N 720 -560 720 -450 {lab=vs}

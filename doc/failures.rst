@@ -329,28 +329,33 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    trtol 1 (scratch reruns). Figures of earlier whole runs carry errors of
    up to about 4 points from this.
 
-6. Open
-=======
-
-6.1 Sweeps ranked on flips during which the rectifier conducts
+5.13 Sweeps ranked on flips during which the rectifier conducts
    In the 33 uH sweep, single codes far from the calibrated one read 84 to
    94 % against about 75 % for the calibrated code (sweep33, first two whole
    runs, all corners), and code 0 read 98 % at 500 uH (sweep500, tt). In
    the flip inspected (code 10, 33 uH, tt) the last step lasted so long that
    VPN swung past -VS and the rectifier conducted during the flip. The sweep
    now refuses a code whose flips deliver more than 1 nC into VS, measured
-   on the IP's own supply current. No conducting flip has been met since,
-   so the refusal has not yet been seen to act on one.
+   on the IP's own supply current. In the full sweeps it refused 4 to 12
+   codes a run, the short codes past the best one (21 to 31 at 33 uH and
+   ff_hot, 1.3 to 3.7 nC), and no refused code was the best (records sweep,
+   all six runs).
 
-6.2 Residual comparator offset
+6. Open
+=======
+
+6.1 Residual comparator offset
    Over 10 mismatch samples at tt the first comparator's offset spanned
    -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. The redrawn
    comparator spans -2.42 to 1.79 mV, sigma 1.37 mV (offset, tt, seeds 1 to
-   10), and three of ten samples are still outside 1.5 mV. More area or
-   auto-zero during the wait is the next step. The row is reported, not
-   bound.
+   10), and three of ten samples are still outside 1.5 mV. The row is
+   reported, not bound. The calibration decides on this comparator, but
+   over ten mismatch seeds at tt its codes lost at most 2.72 points against
+   the typical sweep's best (500 uH, sample 10) and at most 0.21 points at
+   33 uH (records mismatch), inside the specification's 4 points, so it
+   was not mended further.
 
-6.3 Residual comparator at VS 2.0 V
+6.2 Residual comparator at VS 2.0 V
    With VS at 2.0 V and the inputs at VS/2 the first comparator never
    tripped (rescmp, ss_cold): its NMOS common-gate input needed about 2.1 V
    at its gate. The redrawn comparator has native common-gate inputs, a
@@ -360,7 +365,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    10 nA reference current with en low. The matrix's sense switches, 5 V
    NMOS with their gate at VS, barely conduct at VS 2.0 V with VS/2 on them.
 
-6.4 vdd18 outside its window off the corners
+6.3 vdd18 outside its window off the corners
    DC sweeps gave 1.644 V at ff with VS 2.2 V and about 2.00 V at ss with
    VS 5.0 V (scratch sweeps of the first sf_vreg), against 1.65 to 1.95 V.
    With the self-cascoded reference, the crossing runs read 1.62 V at
@@ -371,7 +376,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    resistors. The same records show sf_vreg drawing 115 to 120 nA at
    ff_hot_low and ss_rc_low, over its budget of 100 nA. Not fixed yet.
 
-6.5 CI time
+6.4 CI time
    A whole run of both configurations takes longer than the 30 minutes on
    8 cores that CI aims at (see the README's CI table). Every calibration
    from reset simulates five flips with the logic in the loop, and the
@@ -381,7 +386,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    1e-3, about a quarter fewer time points a flip. Not fixed yet: each flip
    still takes about 2,300 time points of about 20 ms each.
 
-6.6 No flip at VS 5.0 V in two reverse samples
+6.5 No flip at VS 5.0 V in two reverse samples
    In the last whole run, mismatch samples 2 and 4 of the reverse bench at
    ff_hot calibrated (codes 13 and 12) but showed no flip in the measured
    half-cycle at VS 5.0 V; the other eight read 0.56 to 0.67 %. Raising VS
@@ -391,7 +396,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    5.21 to 5.25 V but no mismatch run of the vreg bench used sign-off's
    seeds.
 
-6.7 Calibrated code at 500 uH conducts at ss_cold
+6.6 Calibrated code at 500 uH conducts at ss_cold
    In the whole run before note 5.12 the 500 uH calibration at ss_cold (VS
    held at 4.0 V) settled on code 8, whose restarted flips delivered
    1.44 nC into VS, so the sweep refused the calibrated code itself

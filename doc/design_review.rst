@@ -229,8 +229,8 @@ bench names are the benches of the sign-off configuration.
      - Minor (bench)
      - Restarts above 4.0 V raise VS from 4.0 V over their first
        millisecond, as a node reaches 5.0 V from below.
-     - reverse at ff_hot, where samples 2 and 4 still show no flip and
-       the row stays open
+     - reverse at ff_hot, where samples 2 and 4 showed no flip until the
+       vs_high spread was narrowed (case 30)
    * - 28
      - The timer's linear ramp let ngspice take 0.6 us steps, and the latch
        behind the timer comparator settled set inside one of them, up to
@@ -250,3 +250,14 @@ bench names are the benches of the sign-off configuration.
      - 50 fF on q and on qb; the period before the first step paced too.
      - Restart decks of the 33 uH full sweep and of the harvest bench at
        ff_hot against trtol 1; sweep33 and harvest at ff_hot; timer
+   * - 30
+     - vs_high spread over 5.06 to 5.37 V in 10 mismatch samples, sigma
+       87 to 102 mV, so a sample could hold vs_high set at VS 5.0 V and
+       refuse every flip; the row judged the nominal circuit only.
+     - Serious
+     - The devices that set ib_reg grow as series and parallel units at
+       their former W/L (M3/M4, M1, M7 and the flag mirror), a start-up
+       assist pulls ib_reg down until ref_ok rises, and Rs and the divider
+       were set again. Sigma is now 47 to 50 mV.
+     - vreg (row vs_high_window with 10 samples at each corner); startup
+       at ss_cold; reverse at ff_hot

@@ -61,6 +61,50 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    gain stage before the inverter and PMOS hysteresis switches at the top
    of the divider fixed it (vreg, all three corners).
 
+1.7 vs_high spread too wide under mismatch
+   In a whole run, mismatch samples 2 and 4 of the reverse bench at ff_hot
+   calibrated but showed no flip in the measured half-cycle at VS 5.0 V.
+   Over the sign-off seeds vs_high rose at 5.08 to 5.35 V at tt, 5.06 to
+   5.32 V at ss_cold and 5.07 to 5.37 V at ff_hot, sigma 94, 87 and 102 mV,
+   with samples 2 and 4 the lowest at each corner (vreg, 10 samples). A
+   scratch copy of the vreg deck with a gate offset on each matched device
+   in turn, weighted by the kit's mismatch constants, gave a sigma of
+   119 mV at tt. The reference's PMOS mirror M3/M4 gave 56 and 67 mV of it,
+   because ib_reg copies the diode branch of the beta multiplier, where a
+   mirror error counts 1 + 1/ln K times. The diode M1 gave 50 mV, the sink
+   M7 37 mV, and the flag mirror of sf_vreg (M1 and Mload) 44 and 27 mV.
+   One percent of ib_reg moves vs_high by about 33 mV.
+
+   These devices now grow as units in series and in parallel at their
+   former W/L, since the kit's models stop at L = 20 um: M3/M4 four times,
+   M1 and M7 nine times and the flag mirror 6.25 times, for a sigma of
+   56 to 61 mV by the same scratch method. A larger M3/M4 (nine to 14
+   times) held the core over-driven after a 10 us VS ramp for so long that
+   vdd18 peaked at 1.84 to 2.2 V, and the larger flag mirror slewed its
+   gate so slowly on 10 nA that the reset released 1.6 ms late. The logic
+   then never saw the pass switch turn on in the first half-cycle, and the
+   start-up run at ss_cold gave no flip (scratch copies of the vreg and
+   start-up decks, startup at ss_cold). A start-up assist, a copy of R1
+   switched by ref_bad, now pulls ib_reg down until ref_ok rises. The
+   models give a series stack about 10 % less current than one device of
+   its W/L, so M5, M6 and the vreg mirrors M2, M8 and M10 were widened to
+   keep their currents. Rs went from 4.1 to 4.9 times R1, which holds the
+   trip within 17 mV over the three corners and within 47 mV from 0 to
+   70 C at tt, and the divider was set again for vs_cal at 3.10 V and
+   vs_high at 5.25 V.
+
+   Over the same seeds vs_high now rises at 5.15 to 5.31 V at tt, 5.15 to
+   5.31 V at ss_cold and 5.13 to 5.30 V at ff_hot, sigma 49, 47 and 50 mV
+   (vreg, 10 samples). The start-up run flips at 27.2 ms (startup,
+   ss_cold), and every sample of the reverse bench at ff_hot flips at
+   VS 5.0 V, at codes 11 to 14 and 0.64 to 0.76 %, samples 2 and 4 at
+   0.68 and 0.72 % (reverse, ff_hot, 10 samples). An earlier run, made
+   before the timer's first period was paced (note 5.12), had sample 7
+   search down to code 0 and read 2.03 %. Its decision at code 8 sat on a
+   knife edge, since scratch reruns of that calibration settled on 12 to
+   14 whenever the reference's currents moved by about 1 %. After a 10 us
+   ramp vdd18 still peaks 84 mV above its settled 1.65 V at ff_hot (vreg).
+
 2. Rectifier
 ============
 
@@ -381,17 +425,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    1e-3, about a quarter fewer time points a flip. Not fixed yet: each flip
    still takes about 2,300 time points of about 20 ms each.
 
-6.6 No flip at VS 5.0 V in two reverse samples
-   In the last whole run, mismatch samples 2 and 4 of the reverse bench at
-   ff_hot calibrated (codes 13 and 12) but showed no flip in the measured
-   half-cycle at VS 5.0 V; the other eight read 0.56 to 0.67 %. Raising VS
-   from 4.0 V at the restart had mended sample 2 on an earlier circuit
-   (failure 5.9). Not found yet; vs_high rising below 5.0 V under this
-   sample's mismatch is the first suspect, since its nominal row reads
-   5.21 to 5.25 V but no mismatch run of the vreg bench used sign-off's
-   seeds.
-
-6.7 Calibrated code at 500 uH conducts at ss_cold
+6.6 Calibrated code at 500 uH conducts at ss_cold
    In the whole run before note 5.12 the 500 uH calibration at ss_cold (VS
    held at 4.0 V) settled on code 8, whose restarted flips delivered
    1.44 nC into VS, so the sweep refused the calibrated code itself

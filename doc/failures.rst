@@ -440,3 +440,10 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    cause is the steps cut short inside one simulator step, which move the
    search's decisions; the old run was not taken apart flip by flip. This
    note stays open until a whole run confirms it at every corner.
+
+6.6 Start-up at ss_cold rests on one half-cycle
+   In the start-up run at ss_cold the triple flip comes in the first
+   half-cycle after the forced latches are released; in the later
+   half-cycles VS sags to about 1.5 V and the POR resets the logic again
+   (startup, ss_cold, waveform of the same run). The row is met, but with
+   little margin in time. Not fixed yet.

@@ -447,3 +447,13 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    half-cycles VS sags to about 1.5 V and the POR resets the logic again
    (startup, ss_cold, waveform of the same run). The row is met, but with
    little margin in time. Not fixed yet.
+
+6.7 Calibration short of five flips in two mismatch samples
+   In the last whole run, mismatch sample 9 at ss_cold and sample 5 at
+   ff_hot of the reverse bench made only three and two flips in the 50 ms
+   calibration run, so the search never finished and the row had no value
+   there; the other 28 samples calibrated and met the row (reverse, whole
+   run). Some half-cycles early in the run, with CB still nearly empty,
+   brought no flip. The cause is not found yet; the turn-on qualification,
+   which needs the pass switch to conduct through one timer period, is the
+   first suspect. Listed as open.

@@ -385,6 +385,17 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ff_hot, 1.3 to 3.7 nC), and no refused code was the best (records sweep,
    all six runs).
 
+5.14 Calibrated code at 500 uH conducted at ss_cold
+   In the whole run before note 5.12 the 500 uH calibration at ss_cold (VS
+   held at 4.0 V) settled on code 8, whose restarted flips delivered
+   1.44 nC into VS, so the sweep refused the calibrated code itself
+   (sweep500, ss_cold). With the step pacing the calibrations settle on
+   codes 2, 4 and 1 at tt, ss_cold and ff_hot, none is refused, and the gap
+   is 0 to 0.03 points at every corner on both boards (sweep33 and
+   sweep500, last whole run), as the full sweeps also show (records sweep). The likely
+   cause is the steps cut short inside one simulator step, which moved the
+   search's decisions; the old run was not taken apart flip by flip.
+
 6. Open
 =======
 
@@ -421,34 +432,22 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ff_hot_low and ss_rc_low, over its budget of 100 nA. Not fixed yet.
 
 6.4 CI time
-   A whole run of both configurations takes longer than the 30 minutes on
-   8 cores that CI aims at (see the README's CI table). Every calibration
-   from reset simulates five flips with the logic in the loop, and the
-   reverse row alone calibrates thirty times (ten samples at three
-   corners). A run stopped early was heading past two hours, so the
-   whole-interface decks now run at reltol 3e-3 instead of the default
-   1e-3, about a quarter fewer time points a flip. Not fixed yet: each flip
-   still takes about 2,300 time points of about 20 ms each.
+   The whole run before the step pacing took 78 min on 8 cores against the
+   30 minutes that CI aims at. Every calibration from reset simulates five
+   flips with the logic in the loop, and the reverse row alone calibrates
+   thirty times (ten samples at three corners). With KLU, trtol 7 and the
+   step pacing of note 5.12 a whole run of both configurations took 30 min
+   on this machine's 8 cores (see the README's CI table), at the aim with
+   no margin; a slower machine will take longer.
 
-6.5 Calibrated code at 500 uH conducts at ss_cold
-   In the whole run before note 5.12 the 500 uH calibration at ss_cold (VS
-   held at 4.0 V) settled on code 8, whose restarted flips delivered
-   1.44 nC into VS, so the sweep refused the calibrated code itself
-   (sweep500, ss_cold). With the step pacing of note 5.12 the same bench
-   settles on code 4, judges codes 3 to 5 with none refused, and reads a
-   gap of 0 points at 86.78 % (sweep500, ss_cold, 8.5 min). The likely
-   cause is the steps cut short inside one simulator step, which move the
-   search's decisions; the old run was not taken apart flip by flip. This
-   note stays open until a whole run confirms it at every corner.
-
-6.6 Start-up at ss_cold rests on one half-cycle
+6.5 Start-up at ss_cold rests on one half-cycle
    In the start-up run at ss_cold the triple flip comes in the first
    half-cycle after the forced latches are released; in the later
    half-cycles VS sags to about 1.5 V and the POR resets the logic again
    (startup, ss_cold, waveform of the same run). The row is met, but with
    little margin in time. Not fixed yet.
 
-6.7 Calibration short of five flips in two mismatch samples
+6.6 Calibration short of five flips in two mismatch samples
    In the last whole run, mismatch sample 9 at ss_cold and sample 5 at
    ff_hot of the reverse bench made only three and two flips in the 50 ms
    calibration run, so the search never finished and the row had no value

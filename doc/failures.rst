@@ -447,12 +447,14 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    (startup, ss_cold, waveform of the same run). The row is met, but with
    little margin in time. Not fixed yet.
 
-6.6 Calibration short of five flips in two mismatch samples
-   In the last whole run, mismatch sample 9 at ss_cold and sample 5 at
-   ff_hot of the reverse bench made only three and two flips in the 50 ms
+6.6 Calibration short of five flips in two mismatch samples, once
+   In one whole run, mismatch sample 9 at ss_cold and sample 5 at ff_hot
+   of the reverse bench made only three and two flips in the 50 ms
    calibration run, so the search never finished and the row had no value
-   there; the other 28 samples calibrated and met the row (reverse, whole
-   run). Some half-cycles early in the run, with CB still nearly empty,
-   brought no flip. The cause is not found yet; the turn-on qualification,
-   which needs the pass switch to conduct through one timer period, is the
-   first suspect. Listed as open.
+   there; the other 28 met it (reverse, whole run on f72633c). The next
+   whole run, on a commit that changed only documents and the open list,
+   calibrated both samples (codes 28 and 13) and met the row at all 30
+   samples (reverse, whole run on 2ed1405). The same decks thus gave two
+   outcomes, so something in these runs is not repeatable, and the row can
+   fail at random. The cause is not found; the logic's co-simulation is the
+   first suspect. Not fixed yet.

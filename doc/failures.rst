@@ -436,7 +436,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    30 minutes that CI aims at. Every calibration from reset simulates five
    flips with the logic in the loop, and the reverse row alone calibrates
    thirty times (ten samples at three corners). With KLU, trtol 7 and the
-   step pacing of note 5.12 a whole run of both configurations took 30 min
+   step pacing of note 5.12 whole runs of both configurations took 28.5 and 30 min
    on this machine's 8 cores (see the README's CI table), at the aim with
    no margin; a slower machine will take longer.
 

@@ -454,7 +454,22 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    there; the other 28 met it (reverse, whole run on f72633c). The next
    whole run, on a commit that changed only documents and the open list,
    calibrated both samples (codes 28 and 13) and met the row at all 30
-   samples (reverse, whole run on 2ed1405). The same decks thus gave two
-   outcomes, so something in these runs is not repeatable, and the row can
-   fail at random. The cause is not found; the logic's co-simulation is the
-   first suspect. Not fixed yet.
+   samples (reverse, whole run on 2ed1405).
+
+   Cause found in part: the extracted matrix changed from one build to the
+   next. Magic writes the matrix's 515 wiring capacitors in an order that
+   differs between two extractions of the same GDS (the set of capacitors
+   and the devices were equal, the order was not), and the order of a
+   netlist moves the round-off of every step. Rerunning the two calibration
+   decks of the 2ed1405 run gave the same waveform byte for byte, so
+   ngspice and the logic's co-simulation are repeatable; four shuffles of
+   the capacitor order moved each turn-off by up to 20 us (the pass switch
+   turns off where the source current crosses zero at 12.6 mA/s) but
+   every one of the eight runs made its five flips (scratch reruns of the
+   calibration decks of ss_cold sample 9 and ff_hot sample 5). The run of
+   f72633c was not kept, so its three and two flips were not reproduced.
+   Fix: tcl/sfmerge.tcl writes the capacitors and merged devices in a
+   sorted order, so that every build gives the same netlist (tcltest
+   merge-order). The five flips of a 50.2 ms calibration leave no spare
+   half-cycle: a half-cycle missed at start-up ends a run with the search
+   undone. That margin is open.

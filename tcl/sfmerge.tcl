@@ -77,6 +77,7 @@ proc sfmerge::merge {text} {
     set capacitors 0
     set zeros 0
     set capacitance 0.0
+    set wiring {}
 
     foreach line [lines $text] {
         set first [string index [string trimleft $line] 0]
@@ -89,7 +90,8 @@ proc sfmerge::merge {text} {
             }
             incr capacitors
             set capacitance [expr {$capacitance + $farads}]
-            lappend output $line
+            set ends [lsort [lrange $words 1 2]]
+            lappend wiring [list {*}$ends [lindex $words 3]]
             continue
         }
         if {[string tolower $first] ne "x"} {
@@ -140,9 +142,18 @@ proc sfmerge::merge {text} {
         incr fingers $weight
     }
 
-    # merged devices, at the end of the subcircuit
+    # Wiring capacitors, then the merged devices, at the end of the
+    # subcircuit, each in a sorted order with the capacitors numbered
+    # afresh: Magic writes its capacitors in an order that changes from one
+    # extraction to the next, and the order of a netlist moves the round-off
+    # of every simulation of it.
     set devices {}
-    foreach key $order {
+    set number 0
+    foreach capacitor [lsort $wiring] {
+        lappend devices "C$number $capacitor"
+        incr number
+    }
+    foreach key [lsort $order] {
         set group [dict get $groups $key]
         set count [dict get $group count]
         set words [list [dict get $group name] {*}[dict get $group terminals] [dict get $group model]]
@@ -164,7 +175,7 @@ proc sfmerge::merge {text} {
         expr {$line eq "@devices@" ? [join $devices \n] : $line}
     }] \n]
 
-    dict create netlist $netlist fingers $fingers devices [llength $devices] \
+    dict create netlist $netlist fingers $fingers devices [llength $order] \
         capacitors $capacitors zeros $zeros capacitance $capacitance
 }
 

@@ -438,7 +438,12 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    thirty times (ten samples at three corners). With KLU, trtol 7 and the
    step pacing of note 5.12 whole runs of both configurations took 28.5 and 30 min
    on this machine's 8 cores (see the README's CI table), at the aim with
-   no margin; a slower machine will take longer.
+   no margin; a slower machine will take longer. A third run took 33.8 min
+   and 200 CPU minutes while other jobs shared the machine (whole run on
+   2fd2a1b). In that run the reverse bench ran from minute 9.7 to 31.2,
+   and cal_low_vs, a single 3.7 min calibration whose row sign-off takes
+   last, started at minute 28.1 and ended the scuttle_flip run. Not fixed
+   yet.
 
 6.5 Start-up at ss_cold rests on one half-cycle
    In the start-up run at ss_cold the triple flip comes in the first

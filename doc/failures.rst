@@ -478,3 +478,16 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    merge-order). The five flips of a 50.2 ms calibration leave no spare
    half-cycle: a half-cycle missed at start-up ends a run with the search
    undone. That margin is open.
+   The whole run on 2fd2a1b, with the sorted netlist, met the row at all
+   30 samples (worst 0.77 % at ff_hot sample 6).
+
+6.7 Reference resistor at a tenth not caught by the quiescent row
+   The planted fault draws the reference's resistor at a tenth of its
+   length. It raises the quiescent current from 0.161 to 0.760 uA at VS
+   2.5 V, under the 0.8 uA limit, so the quiescent row passes with the
+   fault in (fault ref_resistor_tenth_quiescent, whole runs on 2ed1405 and
+   2fd2a1b). The reference then runs about five times its current, and
+   the other blocks draw less of the total than the plan's budget gave
+   them, so the margin is real. The ref_startup row catches the same patch
+   (the reference leaves its current window, started = 0). The fault is
+   kept as a listed miss, and the design is not made weaker to catch it.

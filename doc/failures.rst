@@ -486,8 +486,7 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    length. It raises the quiescent current from 0.161 to 0.760 uA at VS
    2.5 V, under the 0.8 uA limit, so the quiescent row passes with the
    fault in (fault ref_resistor_tenth_quiescent, whole runs on 2ed1405 and
-   2fd2a1b). The reference then runs about five times its current, and
-   the other blocks draw less of the total than the plan's budget gave
-   them, so the margin is real. The ref_startup row catches the same patch
+   2fd2a1b). The interface draws 0.161 uA against the plan's budget of
+   0.34 uA, so a fault that adds 0.6 uA still passes. The ref_startup row catches the same patch
    (the reference leaves its current window, started = 0). The fault is
    kept as a listed miss, and the design is not made weaker to catch it.

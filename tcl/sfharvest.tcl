@@ -148,9 +148,12 @@ proc sfh::bridges {voltages} {
 # restart then runs in two thirds of the time and its step widths agree
 # within 20 ns with a run at reltol 1e-4. reltol stays at 1e-3: at 3e-3 one
 # step of the same restart still ended 0.33 us short.
-proc sfh::control {name stop vectors} {
+#
+# Between flips the step is held to 20 us, or to 50 us in a calibration from
+# reset, whose code and turn-off times came out the same at either bound.
+proc sfh::control {name stop vectors {step_max 20u}} {
     set text "\n.option method=gear klu\n.control\nset num_threads=1\nset xtrtol=7\n"
-    append text "tran 10n $stop 0 20u\n"
+    append text "tran 10n $stop 0 $step_max\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"
     append text "let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)\n"
@@ -307,7 +310,7 @@ proc sfh::delivered {table flip} {
 proc sfh::calibrate {tag inductance resistance vectors {vs {}}} {
     set text [sfb::preamble "$tag calibration from reset"]
     append text [sfh::board $inductance $resistance 0 {} {} $vs]
-    append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors]]
+    append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors] 50u]
     sfb::write_deck $tag $text
     sfb::run $tag
     return [sfb::table $tag]

@@ -10,8 +10,8 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset typical signoff check clean \
-        records records-crossings records-sweeps records-mismatch
+.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset \
+        model typical signoff check clean records records-crossings records-sweeps records-mismatch
 
 all: netlists cosim layout extracted
 
@@ -101,6 +101,15 @@ logic-reset: $(BUILD)/logic/sf_ctrl_reset_tb.vvp
 	@vvp -n $< | grep '^unknown_outputs = '
 
 $(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# ---------------------------------------------------------------- model
+MODEL := $(BUILD)/model/sf_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): model/sf_model.sv model/sf_model_run.sv rtl/sf_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 

@@ -10,7 +10,7 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset \
+.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-bench logic-build \
         model typical signoff check clean records records-crossings records-sweeps records-mismatch
 
 all: netlists cosim layout extracted
@@ -103,6 +103,20 @@ logic-reset: $(BUILD)/logic/sf_ctrl_reset_tb.vvp
 $(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# self-checking bench of the logic around the model; prints failures
+LOGIC_PARAMS := tests/cases/model_tt.params
+
+logic-bench: $(BUILD)/logic/sf_logic_tb.vvp
+	@vvp -n $< +params=$(LOGIC_PARAMS) > $(BUILD)/logic/sf_logic_tb.log; \
+	  status=$$?; cat $(BUILD)/logic/sf_logic_tb.log; exit $$status
+
+$(BUILD)/logic/sf_logic_tb.vvp: model/sf_model.sv tests/logic/sf_logic_tb.sv rtl/sf_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# what the logic's sign-off bench runs, built from the sources
+logic-build: $(BUILD)/logic/sf_ctrl_reset_tb.vvp $(BUILD)/logic/sf_logic_tb.vvp
 
 # ---------------------------------------------------------------- model
 MODEL := $(BUILD)/model/sf_model.vvp

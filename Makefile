@@ -85,7 +85,8 @@ $(COSIM): rtl/sf_ctrl_shell.v rtl/sf_ctrl.sv
 # ---------------------------------------------------------------- tests
 test: test-tcl test-logic
 
-test-tcl:
+# the model's tests run the built model
+test-tcl: model
 	tclsh tests/all.tcl
 
 test-logic: $(BUILD)/logic/sf_ctrl_tb.vvp

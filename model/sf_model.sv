@@ -521,6 +521,8 @@ module sf_model (
       illegal_configs++;
       $display("sf_model: illegal switch set %b at %0.9f s", enables, t);
     end
+    // A step that ends with current in L hands it to the clamps to VS:
+    // its energy is lost and the transducer keeps its charge.
     if (config_now != active) begin
       flip_record(active, config_now, t);
       if (config_now == OFF || config_now == ILLEGAL) il = 0.0;
@@ -538,6 +540,9 @@ module sf_model (
     return next;
   endfunction
 
+  // ---------------------------------------------------------------- scheduler
+  // Wakes at the next edge, after one integration step, or when sf_ctrl
+  // changes an output.
   initial begin
     real t;
     real t_next;

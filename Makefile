@@ -11,7 +11,7 @@ LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-bench logic-build \
-        model typical signoff check clean records records-crossings records-sweeps records-mismatch
+        model typical signoff check clean records records-crossings records-sweeps records-mismatch records-model
 
 all: netlists cosim layout extracted
 
@@ -148,8 +148,9 @@ check: all test signoff
 # ---------------------------------------------------------------- records
 # Runs too long for CI, each written into doc/corners.rst: the crossings of
 # the specification's ranges, the 32-code sweeps at each sign-off corner,
-# and calibration under mismatch (which reads the typical sweeps).
-records: records-crossings records-sweeps records-mismatch
+# calibration under mismatch (which reads the typical sweeps), and the
+# model over the board's inductor, the timer's R x C and VS.
+records: records-crossings records-sweeps records-mismatch records-model
 
 records-crossings: all
 	tclsh tcl/records.tcl crossings
@@ -159,3 +160,6 @@ records-sweeps: all
 
 records-mismatch: all
 	tclsh tcl/records.tcl mismatch
+
+records-model: model
+	tclsh tcl/records.tcl model

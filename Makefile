@@ -10,8 +10,8 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset typical signoff check clean \
-        records records-crossings records-sweeps records-mismatch
+.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-flow typical signoff \
+        check clean records records-crossings records-sweeps records-mismatch
 
 all: netlists cosim layout extracted
 
@@ -103,6 +103,11 @@ logic-reset: $(BUILD)/logic/sf_ctrl_reset_tb.vvp
 $(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# OpenROAD-flow-scripts on sf_ctrl in build/flow; prints the worst slack of
+# the slow and fast corners and the detailed router's violations
+logic-flow:
+	@tclsh flow/flow.tcl
 
 # ---------------------------------------------------------------- interface runs
 typical: all

@@ -11,7 +11,7 @@ LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-flow typical signoff \
-        check clean records records-crossings records-sweeps records-mismatch
+        check clean records records-crossings records-sweeps records-sweep47 records-mismatch
 
 all: netlists cosim layout extracted
 
@@ -128,15 +128,19 @@ check: all test signoff
 
 # ---------------------------------------------------------------- records
 # Runs too long for CI, each written into doc/corners.rst: the crossings of
-# the specification's ranges, the 32-code sweeps at each sign-off corner,
-# and calibration under mismatch (which reads the typical sweeps).
-records: records-crossings records-sweeps records-mismatch
+# the specification's ranges, the 32-code sweeps at each sign-off corner and
+# at 47 uH at typical, and calibration under mismatch (which reads the
+# typical sweeps).
+records: records-crossings records-sweeps records-sweep47 records-mismatch
 
 records-crossings: all
 	tclsh tcl/records.tcl crossings
 
 records-sweeps: all
 	tclsh tcl/records.tcl sweeps
+
+records-sweep47: all
+	tclsh tcl/records.tcl sweep47
 
 records-mismatch: all
 	tclsh tcl/records.tcl mismatch

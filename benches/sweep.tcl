@@ -7,11 +7,11 @@ foreach library {sfmeasure sfbench sfharvest} {
     source [file join [pwd] tcl $library.tcl]
 }
 
-# sweep.tcl 33 or 500, then "local" (the sign-off search) or "full"
-set boards {33 {33e-6 6} 500 {500e-6 25}}
+# sweep.tcl 33, 47 or 500, then "local" (the sign-off search) or "full"
+set boards {33 {33e-6 6} 47 {47e-6 10} 500 {500e-6 25}}
 lassign $argv board mode
 if {![dict exists $boards $board] || $mode ni {local full}} {
-    error "sweep: usage: sweep.tcl 33|500 local|full"
+    error "sweep: usage: sweep.tcl 33|47|500 local|full"
 }
 lassign [dict get $boards $board] inductance resistance
 

@@ -135,14 +135,10 @@ proc crossings {} {
     write_section crossings [rst_table {Bench Corner Figures} $rows]
 }
 
-proc sweeps {} {
-    global sweep_corners env cores
-    set env(SF_JOBS) 4
-    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j [expr {$cores / 4}]
-    unset env(SF_JOBS)
-    set table [figures sweeps]
+# One row a sweep run: the calibrated code against the best judged one
+proc sweep_rows {table benches} {
     set rows {}
-    foreach bench {sweep33_full sweep500_full} {
+    foreach bench $benches {
         if {![dict exists $table $bench]} {
             lappend rows [list $bench all failed failed failed failed]
             continue
@@ -155,10 +151,13 @@ proc sweeps {} {
             lappend rows $row
         }
     }
-    write_section sweeps [rst_table {Sweep Run "Cal. code" "Cal. %" "Best code" "Best %" "Gap"} $rows]
+    rst_table {Sweep Run "Cal. code" "Cal. %" "Best code" "Best %" "Gap"} $rows
+}
 
+# Every code's ranking efficiency, one row a sweep run
+proc ranking_rows {table benches} {
     set rows {}
-    foreach bench {sweep33_full sweep500_full} {
+    foreach bench $benches {
         if {![dict exists $table $bench]} {
             continue
         }
@@ -174,7 +173,28 @@ proc sweeps {} {
     for {set code 0} {$code < 32} {incr code} {
         lappend header $code
     }
-    write_section ranking [rst_table $header $rows]
+    rst_table $header $rows
+}
+
+proc sweeps {} {
+    global sweep_corners env cores
+    set env(SF_JOBS) 4
+    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j [expr {$cores / 4}]
+    unset env(SF_JOBS)
+    set table [figures sweeps]
+    write_section sweeps [sweep_rows $table {sweep33_full sweep500_full}]
+    write_section ranking [ranking_rows $table {sweep33_full sweep500_full}]
+}
+
+# The 47 uH board at typical alone, on two cores
+proc sweep47 {} {
+    global env
+    set env(SF_JOBS) 2
+    simulate sweep47 sweep47_full tt -j 1
+    unset env(SF_JOBS)
+    set table [figures sweep47]
+    write_section sweep47 [sweep_rows $table sweep47_full]
+    write_section ranking47 [ranking_rows $table sweep47_full]
 }
 
 proc mismatch {} {
@@ -215,7 +235,7 @@ if {$steps eq {}} {
     set steps {crossings sweeps mismatch}
 }
 foreach step $steps {
-    if {$step ni {crossings sweeps mismatch}} {
+    if {$step ni {crossings sweeps sweep47 mismatch}} {
         error "records: no step '$step'"
     }
     $step

@@ -11,7 +11,8 @@ LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-flow typical signoff \
-        check clean records records-crossings records-sweeps records-sweep47 records-mismatch
+        check clean records records-crossings records-sweeps records-sweep47 records-mismatch \
+        datasheet datasheet-flip
 
 all: netlists cosim layout extracted
 
@@ -144,3 +145,17 @@ records-sweep47: all
 
 records-mismatch: all
 	tclsh tcl/records.tcl mismatch
+
+# ---------------------------------------------------------------- datasheet
+# doc/datasheet.rst and doc/plots from the last whole sign-off run (SIGNOFF_RUN),
+# the records and one waveform run. The model's figures are drawn only when
+# their records are named (DATASHEET_ARGS = -power CSV -model CSV).
+SIGNOFF_RUN    ?= $(BUILD)/signoff
+DATASHEET_ARGS ?=
+
+datasheet-flip: all
+	rm -rf $(BUILD)/datasheet/flip
+	signoff sim records/datasheet.toml flip_wave --corner tt --out $(BUILD)/datasheet/flip
+
+datasheet:
+	tclsh tcl/datasheet.tcl $(SIGNOFF_RUN) $(DATASHEET_ARGS)

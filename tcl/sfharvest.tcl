@@ -200,19 +200,20 @@ proc sfh::balance {vb1 drift1 vb2 drift2} {
 # A restart begins 1 ms before a turn-off of a calibration run, from the VPN
 # and source phase saved there, with CB at vb and the code forced. It stops
 # once the flip's third step has ended: a wait and three steps take at most
-# four periods, and code 0 at the slow corner is about 25 us.
+# four periods, and code 0 at the slow corner is about 25 us. The waveform
+# holds the given vectors besides the usual ones.
 proc sfh::saved_state {table flip} {
     variable frequency
     set t_save [expr {[dict get $flip start] - 1e-3}]
     list [sfh::value_at $table vpn $t_save] [expr {fmod(360.0 * $frequency * $t_save, 360.0)}]
 }
 
-proc sfh::restart_deck {name inductance resistance saved code vb title} {
+proc sfh::restart_deck {name inductance resistance saved code vb title {vectors {}}} {
     set width_bound [expr {25e-6 * 9.0 / (9.0 + 2.0 * $code)}]
     set stop [expr {1e-3 + 50e-6 + 5.0 * $width_bound}]
     set text [sfb::preamble $title]
     append text [sfh::board $inductance $resistance $vb $code $saved]
-    append text [sfh::control $name $stop {}]
+    append text [sfh::control $name $stop $vectors]
     sfb::write_deck $name $text
 }
 

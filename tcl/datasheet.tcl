@@ -211,7 +211,7 @@ set figure_count 0
 proc figure {png width caption} {
     global figure_count
     incr figure_count
-    return ".. figure:: plots/$png\n   :width: $width\n\n   Figure $figure_count. [rst_escape $caption]\n\n"
+    return ".. figure:: $png\n   :width: $width\n\n   Figure $figure_count. [rst_escape $caption]\n\n"
 }
 
 # ---------------------------------------------------------------- plots
@@ -238,7 +238,7 @@ proc gnuplot {name script} {
     if {[file size $png] > $png_limit} {
         fail "$png is [file size $png] bytes, over $png_limit"
     }
-    return $name.png
+    return plots/$name.png
 }
 
 proc write_data {name rows} {
@@ -294,7 +294,7 @@ third of the inductor current that a single flip would need. A capacitor-charge
 timer sets the width of each step from a 5-bit code, which the logic finds at
 start-up by a binary search over the first five flips. One die therefore serves
 any board inductor from 33 to 500 uH. The interface wakes from an empty CS and
-has no supply of its own: a native NMOS follower makes the 1.8 V logic rail
+has no supply of its own. A native NMOS follower makes the 1.8 V logic rail
 (vdd18) from VS.
 
 }
@@ -452,7 +452,7 @@ foreach {bench board} $boards {
     set colour [dict get $colours $board]
     lappend plot_lines "'$data' using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb $colour title '$board uH'"
     lappend plot_lines "'$mark' using 1:2 with points pt 6 ps 2.5 lw 2 lc rgb $colour title '$board uH, calibrated'"
-    lappend marks "$board uH: code [lindex $cal 0]"
+    lappend marks "code [lindex $cal 0] at $board uH"
 }
 set png [gnuplot eff_code "set grid\nset key bottom right\nset xrange \[-0.5:31.5\]\nset yrange \[0:100\]\nset xlabel 'code'\nset ylabel 'flip efficiency (%)'\nplot [join $plot_lines {, }]"]
 
@@ -542,7 +542,6 @@ append text [list_table {40 40 20} $rows]
 append text [heading "10. Layout" =]
 set layout_png [file join $root doc sf_matrix_layout.png]
 read_text $layout_png
-file copy -force $layout_png [file join $plot_dir sf_matrix_layout.png]
 set area [value_rows sf_matrix matrix_area]
 if {![llength $area]} {
     fail "the sf_matrix run has no matrix_area"
@@ -555,7 +554,8 @@ append text [figure sf_matrix_layout.png 100% "Switch matrix as drawn, from the 
 
 # ---------------------------------------------------------------- sources
 append text [heading "11. Sources" =]
-append text "Each table and figure above comes from one of the runs below.\n\n"
+append text "Each table and figure above comes from one of the runs below. The plots\n"
+append text "in doc/plots are drawn by the same script with gnuplot.\n\n"
 append text [list_table {75 25} [concat [list {Run Written}] $sources]]
 
 set handle [open $doc_path w]

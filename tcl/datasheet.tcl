@@ -519,10 +519,19 @@ if {$model_csv eq {}} {
 
 # ---------------------------------------------------------------- logic
 append text [heading "9. Logic" =]
+# the Liberty corners as the flow's design settings name them
+set flow_corners {}
+foreach side {SLOW FAST} {
+    if {![regexp -line "${side}_LIB_FILES\\s*=.*__(\\w\\w)_(n?)(\\d+)C_(\\d)v(\\d\\d)\\.lib" \
+            [read_text [file join $root flow config.mk]] -> process minus temp volts hundredths]} {
+        fail "flow/config.mk names no $side Liberty file"
+    }
+    lappend flow_corners "$process, [expr {$minus eq "n" ? "-" : ""}]$temp C, $volts.$hundredths V"
+}
 append text "The sequencer and calibration (sf_ctrl) are SystemVerilog. Sign-off runs\n"
 append text "them in Icarus for the reset test, and through the stock\n"
 append text "OpenROAD-flow-scripts flow on sky130hd, routed and timed at the slow\n"
-append text "(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a\n"
+append text "([lindex $flow_corners 0]) and fast ([lindex $flow_corners 1]) Liberty corners with a\n"
 append text "5 % derate. tick is constrained at 2.5 us with a 50 ns dead time, and\n"
 append text "off_p and off_n are clocks asynchronous to it.\n\n"
 append text "The logic's figures of the same run are the following.\n\n"

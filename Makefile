@@ -11,7 +11,8 @@ LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-bench logic-build \
-        model typical signoff check clean records records-crossings records-sweeps records-mismatch records-model
+        logic-flow model typical signoff check clean records records-crossings records-sweeps \
+        records-sweep47 records-mismatch records-model datasheet datasheet-flip
 
 all: netlists cosim layout extracted
 
@@ -128,6 +129,11 @@ $(MODEL): model/sf_model.sv model/sf_model_run.sv rtl/sf_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# OpenROAD-flow-scripts on sf_ctrl in build/flow; prints the worst slack of
+# the slow and fast corners and the detailed router's violations
+logic-flow:
+	@tclsh flow/flow.tcl
+
 # ---------------------------------------------------------------- interface runs
 typical: all
 	signoff sim signoff/scuttle_flip.toml harvest --corner tt
@@ -147,10 +153,10 @@ check: all test signoff
 
 # ---------------------------------------------------------------- records
 # Runs too long for CI, each written into doc/corners.rst: the crossings of
-# the specification's ranges, the 32-code sweeps at each sign-off corner,
-# calibration under mismatch (which reads the typical sweeps), and the
-# model over the board's inductor, the timer's R x C and VS.
-records: records-crossings records-sweeps records-mismatch records-model
+# the specification's ranges, the 32-code sweeps at each sign-off corner and
+# at 47 uH at typical, calibration under mismatch (which reads the typical
+# sweeps), and the model over the board's inductor, the timer's R x C and VS.
+records: records-crossings records-sweeps records-sweep47 records-mismatch records-model
 
 records-crossings: all
 	tclsh tcl/records.tcl crossings
@@ -158,8 +164,25 @@ records-crossings: all
 records-sweeps: all
 	tclsh tcl/records.tcl sweeps
 
+records-sweep47: all
+	tclsh tcl/records.tcl sweep47
+
 records-mismatch: all
 	tclsh tcl/records.tcl mismatch
 
 records-model: model
 	tclsh tcl/records.tcl model
+
+# ---------------------------------------------------------------- datasheet
+# doc/datasheet.rst and doc/plots from the last whole sign-off run (SIGNOFF_RUN),
+# the records and one waveform run. The model's figures are drawn only when
+# their records are named (DATASHEET_ARGS = -power CSV -model CSV).
+SIGNOFF_RUN    ?= $(BUILD)/signoff
+DATASHEET_ARGS ?=
+
+datasheet-flip: all
+	rm -rf $(BUILD)/datasheet/flip
+	signoff sim records/datasheet.toml flip_wave --corner tt --out $(BUILD)/datasheet/flip
+
+datasheet:
+	tclsh tcl/datasheet.tcl $(SIGNOFF_RUN) $(DATASHEET_ARGS)

@@ -175,8 +175,7 @@ records-model: model
 
 # ---------------------------------------------------------------- datasheet
 # doc/datasheet.rst and doc/plots from the last whole sign-off run (SIGNOFF_RUN),
-# the records and one waveform run. The model's figures are drawn only when
-# their records are named (DATASHEET_ARGS = -power CSV -model CSV).
+# the records and one waveform run.
 SIGNOFF_RUN    ?= $(BUILD)/signoff
 DATASHEET_ARGS ?=
 

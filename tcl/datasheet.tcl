@@ -16,13 +16,13 @@ proc fail {message} {
 
 # ---------------------------------------------------------------- arguments
 # The sign-off folder holds NAME/spec/table.md and values.csv of each
-# configuration. The model's figures are drawn only when their records are
-# named, and a named record that is missing or short is an error.
+# configuration. The model's figures come from records/model.csv unless
+# another record is named, and a record that is missing or short is an error.
 if {[llength $argv] < 1 || [llength $argv] % 2 != 1} {
-    fail "usage: tclsh tcl/datasheet.tcl SIGNOFF_DIR ?-flip DIR? ?-power CSV? ?-model CSV?"
+    fail "usage: tclsh tcl/datasheet.tcl SIGNOFF_DIR ?-flip DIR? ?-model CSV?"
 }
 set signoff_dir [lindex $argv 0]
-set options [dict create -flip [file join $work flip] -power {} -model {}]
+set options [dict create -flip [file join $work flip] -model records/model.csv]
 foreach {key value} [lrange $argv 1 end] {
     if {![dict exists $options $key]} {
         fail "unknown option $key"
@@ -48,7 +48,7 @@ proc stamp_of {path} {
 # A comma-separated table with a header row, as a list of dicts. A row whose
 # field count differs from the header's is an error.
 proc read_csv {path} {
-    set lines [split [string trim [read_text $path]] "\n"]
+    set lines [lsearch -all -inline -not -glob [split [string trim [read_text $path]] "\n"] #*]
     set header [split [string trim [lindex $lines 0]] ,]
     set rows {}
     foreach line [lrange $lines 1 end] {
@@ -63,6 +63,15 @@ proc read_csv {path} {
         lappend rows $row
     }
     return $rows
+}
+
+# The model record's first line names the parameter file it ran with.
+proc model_note {path} {
+    set first [lindex [split [read_text $path] "\n"] 0]
+    if {![regexp {with (\S+) at} $first -> parameters]} {
+        fail "$path: its first line names no parameter file"
+    }
+    return "The figure is the real-number model's, run with the parameter file $parameters, not a transistor simulation."
 }
 
 # A Markdown table, header first; escaped pipes stay inside their cell.
@@ -476,46 +485,45 @@ append text [list_table {20 22 12 12 12 12 10} [concat [list {Sweep Run "Cal. co
 
 # ---------------------------------------------------------------- model figures
 append text [heading "7. Harvested power" =]
-set power_csv [dict get $options -power]
-if {$power_csv eq {}} {
-    file delete -force [file join $plot_dir power_vs.png]
-    append text "The figure of harvested power against VS beside the diode bridge is not\n"
-    append text "built yet. It will come from the real-number model.\n\n"
-} else {
-    set rows [read_csv $power_csv]
-    if {![llength $rows]} {
-        fail "$power_csv holds no rows"
+set model_csv [dict get $options -model]
+set model_rows [read_csv $model_csv]
+set model_note [model_note $model_csv]
+
+# 47 uH at the timer's typical R x C, over VS
+set points {}
+foreach row $model_rows {
+    if {[need $row inductance_uh $model_csv] == 47 && [need $row timer_rc_pct $model_csv] == 0} {
+        lappend points [list [need $row vs_v $model_csv] [need $row power_uw $model_csv] \
+            [need $row bridge_power_uw $model_csv]]
     }
-    set points {}
-    foreach row $rows {
-        lappend points [list [need $row vs_v $power_csv] [need $row p_harvest_uw $power_csv] [need $row p_bridge_uw $power_csv]]
-    }
-    set data [write_data power_vs $points]
-    set png [gnuplot power_vs "set grid\nset key top left\nset xlabel 'VS (V)'\nset ylabel 'power into VS (uW)'\nplot '$data' using 1:2 with linespoints pt 7 lw 2 title 'Scuttle-Flip, 47 uH', '$data' using 1:3 with linespoints pt 5 lw 2 title 'diode bridge'"]
-    lappend sources [list "model records ($power_csv)" [stamp_of $power_csv]]
-    append text [figure $png 90% "Harvested power against held VS beside the diode-connected NMOS bridge. Model ([file tail $power_csv], [stamp_of $power_csv])."]
 }
+if {[llength $points] < 2} {
+    fail "$model_csv holds no VS sweep at 47 uH"
+}
+set data [write_data power_vs [lsort -real -index 0 $points]]
+set png [gnuplot power_vs "set grid\nset key top left\nset xlabel 'VS (V)'\nset ylabel 'power into VS (uW)'\nplot '$data' using 1:2 with linespoints pt 7 lw 2 title 'Scuttle-Flip, 47 uH', '$data' using 1:3 with linespoints pt 5 lw 2 title 'diode bridge'"]
+lappend sources [list "model records ($model_csv)" [stamp_of $model_csv]]
+append text "The harvested power with VS held, against the diode-connected NMOS bridge at\n"
+append text "its best held voltage, is shown below. $model_note\n\n"
+append text [figure $png 90% "Harvested power against held VS beside the diode-connected NMOS bridge, 47 uH. Model ([file tail $model_csv], [stamp_of $model_csv])."]
 
 append text [heading "8. Efficiency against inductance" =]
-set model_csv [dict get $options -model]
-if {$model_csv eq {}} {
-    file delete -force [file join $plot_dir eff_l.png]
-    append text "The figure of flip efficiency against the board inductance is not built\n"
-    append text "yet. It will come from the real-number model.\n\n"
-} else {
-    set rows [read_csv $model_csv]
-    if {![llength $rows]} {
-        fail "$model_csv holds no rows"
+
+# every inductor at the timer's typical R x C and VS 4.0 V
+set points {}
+foreach row $model_rows {
+    if {[need $row timer_rc_pct $model_csv] == 0 && [need $row vs_v $model_csv] == 4.0} {
+        lappend points [list [need $row inductance_uh $model_csv] [need $row flip_eff_pct $model_csv]]
     }
-    set points {}
-    foreach row $rows {
-        lappend points [list [need $row l_uh $model_csv] [need $row eff_pct $model_csv]]
-    }
-    set data [write_data eff_l $points]
-    set png [gnuplot eff_l "set grid\nset logscale x\nset xlabel 'L (uH)'\nset ylabel 'flip efficiency (%)'\nplot '$data' using 1:2 with linespoints pt 7 lw 2 notitle"]
-    lappend sources [list "model records ($model_csv)" [stamp_of $model_csv]]
-    append text [figure $png 90% "Flip efficiency with the calibrated code against board inductance. Model ([file tail $model_csv], [stamp_of $model_csv])."]
 }
+if {[llength $points] < 2} {
+    fail "$model_csv holds no inductor sweep at VS 4.0 V"
+}
+set data [write_data eff_l [lsort -real -index 0 $points]]
+set png [gnuplot eff_l "set grid\nset logscale x\nset xlabel 'L (uH)'\nset ylabel 'flip efficiency (%)'\nplot '$data' using 1:2 with linespoints pt 7 lw 2 notitle"]
+append text "The flip efficiency with the calibrated code against the board's inductor is\n"
+append text "shown below, at VS 4.0 V. $model_note\n\n"
+append text [figure $png 90% "Flip efficiency with the calibrated code against board inductance. Model ([file tail $model_csv], [stamp_of $model_csv])."]
 
 # ---------------------------------------------------------------- logic
 append text [heading "9. Logic" =]

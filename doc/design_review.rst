@@ -16,7 +16,8 @@ calibration arithmetic and the CPU time of the longest runs. A second review
 of the plan and the specification added cases 13 to 16. The first whole
 circuit was then reviewed from its netlists and the data of a whole sign-off
 run, which added cases 17 to 23, and cases 24 to 27 were met while fixing
-them. The plan was changed as each fix says. No limit was eased.
+them. Cases 28 to 31 were met while closing corners and the extracted
+matrix, and cases 32 to 34 while building the model and the logic's flow. The plan was changed as each fix says. No limit was eased.
 
 2. Findings
 ===========
@@ -261,3 +262,39 @@ bench names are the benches of the sign-off configuration.
        were set again. Sigma is now 47 to 50 mV.
      - vreg (row vs_high_window with 10 samples at each corner); startup
        at ss_cold; reverse at ff_hot
+   * - 31
+     - Magic wrote the matrix's wiring capacitors in another order at each
+       extraction, which moved the round-off of every whole-interface run
+       and turned each rectifier turn-off by up to 20 us; one whole run
+       lost two reverse samples that the next met.
+     - Moderate (bench)
+     - The merge writes capacitors and devices in a sorted order, so that
+       every build gives the same netlist.
+     - tcltest merge-order; reverse in the whole run on 2fd2a1b
+   * - 32
+     - In the model, the rectifier comparator turned on again at the
+       threshold where it had turned off, so the pass switch conducted
+       again right after each turn-off.
+     - Serious (model)
+     - The model takes a turn-on threshold of its own (42.7 mV at tt
+       against 4.9 mV at turn-off), as the comparator has.
+     - logic (falling and rising flip cases); model
+   * - 33
+     - The enables are the step's configuration gated by the inverse of
+       tick, and the flow's clock tree carries tick through that gate, so
+       the race at tick's rising edge between the gate closing and the
+       state register changing is not timed by OpenSTA, which infers no
+       clock-gating check there.
+     - Moderate (open)
+     - None yet. The gate closes one inverter after tick rises, ahead of
+       the state register's clock-to-output delay; no timing run shows
+       that margin.
+     - Not covered
+   * - 34
+     - The arming flags, set on edges of off_p and off_n, are sampled by
+       several registers on tick without a synchroniser.
+     - Moderate (open)
+     - None. The first tick comes one whole timer period after run rises,
+       and every flag raises run, so the flags are settled before they are
+       sampled; the SDC makes them asynchronous on that ground.
+     - logic (spurious edge and turn-on glitch cases); flow

@@ -286,9 +286,9 @@ bench names are the benches of the sign-off configuration.
        state register changing is not timed by OpenSTA, which infers no
        clock-gating check there.
      - Moderate (open)
-     - None yet. The gate closes one inverter after tick rises, ahead of
-       the state register's clock-to-output delay; no timing run shows
-       that margin.
+     - None yet. In the RTL the gate closes on tick itself, while the
+       state changes one clock-to-output delay later; no timing run shows
+       that margin in the routed netlist.
      - Not covered
    * - 34
      - The arming flags, set on edges of off_p and off_n, are sampled by

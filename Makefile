@@ -10,8 +10,9 @@ BUILD    := build
 LEAVES   := sf_cmp sf_rectsw sf_matrix sf_timer sf_rescmp sf_ref sf_vreg
 NETLISTS := $(patsubst %,$(BUILD)/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset typical signoff check clean \
-        records records-crossings records-sweeps records-mismatch
+.PHONY: all netlists cosim layout extracted test test-tcl test-logic logic-reset logic-bench logic-build \
+        logic-flow model typical signoff check clean records records-crossings records-sweeps \
+        records-sweep47 records-mismatch records-model datasheet datasheet-flip
 
 all: netlists cosim layout extracted
 
@@ -85,7 +86,8 @@ $(COSIM): rtl/sf_ctrl_shell.v rtl/sf_ctrl.sv
 # ---------------------------------------------------------------- tests
 test: test-tcl test-logic
 
-test-tcl:
+# the model's tests run the built model
+test-tcl: model
 	tclsh tests/all.tcl
 
 test-logic: $(BUILD)/logic/sf_ctrl_tb.vvp
@@ -103,6 +105,34 @@ logic-reset: $(BUILD)/logic/sf_ctrl_reset_tb.vvp
 $(BUILD)/logic/sf_ctrl_reset_tb.vvp: rtl/sf_ctrl.sv tests/logic/sf_ctrl_reset_tb.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# self-checking bench of the logic around the model; prints failures
+LOGIC_PARAMS := tests/cases/model_tt.params
+
+logic-bench: $(BUILD)/logic/sf_logic_tb.vvp
+	@vvp -n $< +params=$(LOGIC_PARAMS) > $(BUILD)/logic/sf_logic_tb.log; \
+	  status=$$?; cat $(BUILD)/logic/sf_logic_tb.log; exit $$status
+
+$(BUILD)/logic/sf_logic_tb.vvp: model/sf_model.sv tests/logic/sf_logic_tb.sv rtl/sf_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# what the logic's sign-off bench runs, built from the sources
+logic-build: $(BUILD)/logic/sf_ctrl_reset_tb.vvp $(BUILD)/logic/sf_logic_tb.vvp
+
+# ---------------------------------------------------------------- model
+MODEL := $(BUILD)/model/sf_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): model/sf_model.sv model/sf_model_run.sv rtl/sf_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# OpenROAD-flow-scripts on sf_ctrl in build/flow; prints the worst slack of
+# the slow and fast corners and the detailed router's violations
+logic-flow:
+	@tclsh flow/flow.tcl
 
 # ---------------------------------------------------------------- interface runs
 typical: all
@@ -123,9 +153,10 @@ check: all test signoff
 
 # ---------------------------------------------------------------- records
 # Runs too long for CI, each written into doc/corners.rst: the crossings of
-# the specification's ranges, the 32-code sweeps at each sign-off corner,
-# and calibration under mismatch (which reads the typical sweeps).
-records: records-crossings records-sweeps records-mismatch
+# the specification's ranges, the 32-code sweeps at each sign-off corner and
+# at 47 uH at typical, calibration under mismatch (which reads the typical
+# sweeps), and the model over the board's inductor, the timer's R x C and VS.
+records: records-crossings records-sweeps records-sweep47 records-mismatch records-model
 
 records-crossings: all
 	tclsh tcl/records.tcl crossings
@@ -133,5 +164,24 @@ records-crossings: all
 records-sweeps: all
 	tclsh tcl/records.tcl sweeps
 
+records-sweep47: all
+	tclsh tcl/records.tcl sweep47
+
 records-mismatch: all
 	tclsh tcl/records.tcl mismatch
+
+records-model: model
+	tclsh tcl/records.tcl model
+
+# ---------------------------------------------------------------- datasheet
+# doc/datasheet.rst and doc/plots from the last whole sign-off run (SIGNOFF_RUN),
+# the records and one waveform run.
+SIGNOFF_RUN    ?= $(BUILD)/signoff
+DATASHEET_ARGS ?=
+
+datasheet-flip: all
+	rm -rf $(BUILD)/datasheet/flip
+	signoff sim records/datasheet.toml flip_wave --corner tt --out $(BUILD)/datasheet/flip
+
+datasheet:
+	tclsh tcl/datasheet.tcl $(SIGNOFF_RUN) $(DATASHEET_ARGS)

@@ -438,7 +438,12 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    thirty times (ten samples at three corners). With KLU, trtol 7 and the
    step pacing of note 5.12 whole runs of both configurations took 28.5 and 30 min
    on this machine's 8 cores (see the README's CI table), at the aim with
-   no margin; a slower machine will take longer.
+   no margin; a slower machine will take longer. A third run took 33.8 min
+   and 200 CPU minutes while other jobs shared the machine (whole run on
+   2fd2a1b). In that run the reverse bench ran from minute 9.7 to 31.2,
+   and cal_low_vs, a single 3.7 min calibration whose row sign-off takes
+   last, started at minute 28.1 and ended the scuttle_flip run. Not fixed
+   yet.
 
 6.5 Start-up at ss_cold rests on one half-cycle
    In the start-up run at ss_cold the triple flip comes in the first
@@ -473,3 +478,15 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    merge-order). The five flips of a 50.2 ms calibration leave no spare
    half-cycle: a half-cycle missed at start-up ends a run with the search
    undone. That margin is open.
+   The whole run on 2fd2a1b, with the sorted netlist, met the row at all
+   30 samples (worst 0.77 % at ff_hot sample 6).
+
+6.7 Reference resistor at a tenth not caught by the quiescent row
+   The planted fault draws the reference's resistor at a tenth of its
+   length. It raises the quiescent current from 0.161 to 0.760 uA at VS
+   2.5 V, under the 0.8 uA limit, so the quiescent row passes with the
+   fault in (fault ref_resistor_tenth_quiescent, whole runs on 2ed1405 and
+   2fd2a1b). The interface draws 0.161 uA against the plan's budget of
+   0.34 uA, so a fault that adds 0.6 uA still passes. The ref_startup row catches the same patch
+   (the reference leaves its current window, started = 0). The fault is
+   kept as a listed miss, and the design is not made weaker to catch it.

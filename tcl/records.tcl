@@ -135,14 +135,10 @@ proc crossings {} {
     write_section crossings [rst_table {Bench Corner Figures} $rows]
 }
 
-proc sweeps {} {
-    global sweep_corners env cores
-    set env(SF_JOBS) 4
-    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j [expr {$cores / 4}]
-    unset env(SF_JOBS)
-    set table [figures sweeps]
+# One row a sweep run: the calibrated code against the best judged one
+proc sweep_rows {table benches} {
     set rows {}
-    foreach bench {sweep33_full sweep500_full} {
+    foreach bench $benches {
         if {![dict exists $table $bench]} {
             lappend rows [list $bench all failed failed failed failed]
             continue
@@ -155,10 +151,13 @@ proc sweeps {} {
             lappend rows $row
         }
     }
-    write_section sweeps [rst_table {Sweep Run "Cal. code" "Cal. %" "Best code" "Best %" "Gap"} $rows]
+    rst_table {Sweep Run "Cal. code" "Cal. %" "Best code" "Best %" "Gap"} $rows
+}
 
+# Every code's ranking efficiency, one row a sweep run
+proc ranking_rows {table benches} {
     set rows {}
-    foreach bench {sweep33_full sweep500_full} {
+    foreach bench $benches {
         if {![dict exists $table $bench]} {
             continue
         }
@@ -174,7 +173,28 @@ proc sweeps {} {
     for {set code 0} {$code < 32} {incr code} {
         lappend header $code
     }
-    write_section ranking [rst_table $header $rows]
+    rst_table $header $rows
+}
+
+proc sweeps {} {
+    global sweep_corners env cores
+    set env(SF_JOBS) 4
+    simulate sweeps {sweep33_full sweep500_full} $sweep_corners -j [expr {$cores / 4}]
+    unset env(SF_JOBS)
+    set table [figures sweeps]
+    write_section sweeps [sweep_rows $table {sweep33_full sweep500_full}]
+    write_section ranking [ranking_rows $table {sweep33_full sweep500_full}]
+}
+
+# The 47 uH board at typical alone, on two cores
+proc sweep47 {} {
+    global env
+    set env(SF_JOBS) 2
+    simulate sweep47 sweep47_full tt -j 1
+    unset env(SF_JOBS)
+    set table [figures sweep47]
+    write_section sweep47 [sweep_rows $table sweep47_full]
+    write_section ranking47 [ranking_rows $table sweep47_full]
 }
 
 proc mismatch {} {
@@ -209,13 +229,121 @@ proc mismatch {} {
     write_section mismatch [rst_table {Bench Run "Cal. code" "Loss (points)"} $rows]
 }
 
+# ---------------------------------------------------------------- model
+# The real-number model at the typical parameter file over the board's
+# inductor (resistance as sfmod::resistance gives it), the timer's R x C
+# (every width scaled) and VS held from 2.0 to 5.0 V. Each point is a
+# harvest run and a sweep of all 32 codes at their own CB balance.
+source [file join $root tcl sfmodel.tcl]
+
+set model_params    tests/cases/model_tt.params
+set model_inductors {33e-6 47e-6 68e-6 100e-6 150e-6 220e-6 330e-6 500e-6}
+set model_spreads   {-20 0 20}
+set model_supplies  {2.0 2.5 3.0 3.5 4.0 4.5 5.0}
+set model_harvest   {cal_code flip_eff_pct cb_balance_v power_uw bridge_power_uw power_ratio}
+
+proc model_point {inductance spread vs} {
+    global root model_params model_harvest
+    set vvp  [file join $root build model sf_model.vvp]
+    set args [list +inductance=$inductance +resistance=[sfmod::resistance $inductance] \
+        +timer_scale=[expr {1.0 + $spread / 100.0}] +vs=$vs]
+    puts "records: model at [format %g $inductance] H, R x C [format %+d $spread] %, VS $vs V"
+    if {[catch {
+        set point [sfmod::run $vvp $model_params $model_harvest {*}$args]
+        set point [dict merge $point [sfmod::run $vvp $model_params {best_code best_eff_pct} +mode=sweep {*}$args]]
+    } message]} {
+        puts "records: $message"
+        return {}
+    }
+    # the calibrated code as the sweep judges it, so that the gap compares like with like
+    set at_code [format eff_c%02d_pct [dict get $point cal_code]]
+    if {[dict exists $point $at_code]} {
+        dict set point gap_pts [expr {[dict get $point best_eff_pct] - [dict get $point $at_code]}]
+    } else {
+        dict set point gap_pts refused
+    }
+    return $point
+}
+
+proc model_value {point name format} {
+    if {![dict exists $point $name]} {
+        return failed
+    }
+    set value [dict get $point $name]
+    if {![string is double -strict $value]} {
+        return $value
+    }
+    return [format $format $value]
+}
+
+proc model {} {
+    global root model_params model_inductors model_spreads model_supplies
+    set points {}
+    foreach inductance $model_inductors {
+        foreach spread $model_spreads {
+            lappend points [list $inductance $spread 4.0 [model_point $inductance $spread 4.0]]
+        }
+    }
+    foreach vs $model_supplies {
+        if {$vs != 4.0} {
+            lappend points [list 47e-6 0 $vs [model_point 47e-6 0 $vs]]
+        }
+    }
+
+    # data
+    set columns {cal_code best_code flip_eff_pct best_eff_pct gap_pts cb_balance_v power_uw bridge_power_uw power_ratio}
+    set stamp [clock format [clock seconds] -format "%Y-%m-%d %H:%M UTC" -timezone UTC]
+    set text "# Generated by tcl/records.tcl from the real-number model (model/sf_model.sv) with $model_params at $stamp.\n"
+    append text "inductance_uh,resistance_ohm,timer_rc_pct,vs_v,[join $columns ,]\n"
+    foreach entry $points {
+        lassign $entry inductance spread vs point
+        set row [list [format %g [expr {$inductance * 1e6}]] [format %.3f [sfmod::resistance $inductance]] $spread $vs]
+        foreach name $columns {
+            lappend row [model_value $point $name %.4g]
+        }
+        append text [join $row ,] "\n"
+    }
+    set handle [open [file join $root records model.csv] w]
+    puts -nonewline $handle $text
+    close $handle
+
+    # tables
+    set inductor_rows {}
+    set timer_rows {}
+    set supply_rows {}
+    foreach entry $points {
+        lassign $entry inductance spread vs point
+        set microhenry [format %g [expr {$inductance * 1e6}]]
+        if {$vs == 4.0 && $spread == 0} {
+            lappend inductor_rows [list $microhenry [format %.1f [sfmod::resistance $inductance]] \
+                [model_value $point cal_code %d] [model_value $point best_code %d] \
+                [model_value $point flip_eff_pct %.2f] [model_value $point best_eff_pct %.2f] \
+                [model_value $point power_uw %.1f] [model_value $point power_ratio %.2f]]
+        }
+        if {$vs == 4.0} {
+            lappend timer_rows [list $microhenry [format %+d $spread] \
+                [model_value $point cal_code %d] [model_value $point best_code %d] \
+                [model_value $point gap_pts %.2f]]
+        }
+        if {$inductance == 47e-6 && $spread == 0} {
+            lappend supply_rows [list $vs [model_value $point cal_code %d] [model_value $point best_code %d] \
+                [model_value $point flip_eff_pct %.2f] [model_value $point power_uw %.1f] \
+                [model_value $point bridge_power_uw %.2f] [model_value $point power_ratio %.2f]]
+        }
+    }
+    set supply_rows [lsort -real -index 0 $supply_rows]
+    write_section model-inductor [rst_table {"L (uH)" "R (Ohm)" "Cal. code" "Best code" "Cal. %" "Best %" "Power (uW)" "Ratio"} $inductor_rows]
+    write_section model-timer [rst_table {"L (uH)" "R x C (%)" "Cal. code" "Best code" "Gap (points)"} $timer_rows]
+    write_section model-supply [rst_table {"VS (V)" "Cal. code" "Best code" "Cal. %" "Power (uW)" "Bridge (uW)" "Ratio"} $supply_rows]
+}
+
 # ---------------------------------------------------------------- main
 set steps $argv
 if {$steps eq {}} {
-    set steps {crossings sweeps mismatch}
+    set steps {crossings sweeps sweep47 mismatch model}
 }
 foreach step $steps {
-    if {$step ni {crossings sweeps mismatch}} {
+    if {$step ni {crossings sweeps sweep47 mismatch model}} {
         error "records: no step '$step'"
     }
     $step

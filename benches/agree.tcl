@@ -3,7 +3,7 @@
 # Model against transistors on one flip at 47 uH
 # ------------------------------------------------------------------------------
 
-foreach library {sfmeasure sfbench sfharvest sfparams} {
+foreach library {sfmeasure sfbench sfharvest sfmodel sfparams} {
     source [file join [pwd] tcl $library.tcl]
 }
 

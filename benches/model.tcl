@@ -3,7 +3,7 @@
 # Model parameters from block runs, and harvested power
 # ------------------------------------------------------------------------------
 
-foreach library {sfmeasure sfbench sfparams} {
+foreach library {sfmeasure sfbench sfmodel sfparams} {
     source [file join [pwd] tcl $library.tcl]
 }
 
@@ -18,6 +18,7 @@ sfb::print r_z_ohm              [dict get $params r_z]
 sfb::print r_pass_kohm          [expr {1e-3 * [dict get $params r_pass]}]
 sfb::print t_off_delay_us       [expr {1e6 * [dict get $params t_off_delay]}]
 sfb::print i_off_threshold_ua   [expr {1e6 * [dict get $params i_off_threshold]}]
+sfb::print v_turn_on_mv         [expr {1e3 * [dict get $params v_turn_on]}]
 sfb::print t_dead_ns            [expr {1e9 * [dict get $params t_dead]}]
 sfb::print v_res_offset_mv      [expr {1e3 * [dict get $params v_res_offset]}]
 sfb::print i_quiescent_ua       [expr {1e6 * [dict get $params i_quiescent]}]

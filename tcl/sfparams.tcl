@@ -49,8 +49,8 @@ namespace eval sfp {
     }
 
     # names of the parameter file, in its order
-    variable scalar_names {corner vs_hold r_a r_b r_z r_pass t_off_delay i_off_threshold t_dead
-        v_res_offset i_quiescent}
+    variable scalar_names {corner vs_hold r_a r_b r_z r_pass t_off_delay i_off_threshold v_turn_on
+        t_dead v_res_offset i_quiescent}
 }
 
 # ==============================================================================
@@ -86,7 +86,7 @@ proc sfp::edges {time values level direction} {
     return $result
 }
 
-# Value at time t, interpolated linearly
+# Value at time t, interpolated linearly; time must not fall
 proc sfp::interpolate {time values t} {
     if {[llength $time] != [llength $values]} {
         error "sfp: columns of unequal length"
@@ -94,20 +94,28 @@ proc sfp::interpolate {time values t} {
     if {$t < [lindex $time 0] || $t > [lindex $time end]} {
         error "sfp: $t s lies outside the waveform"
     }
-    set count [llength $time]
-    for {set i 1} {$i < $count} {incr i} {
-        set tb [lindex $time $i]
-        if {$tb >= $t} {
-            set ta [lindex $time [expr {$i - 1}]]
-            set va [lindex $values [expr {$i - 1}]]
-            set vb [lindex $values $i]
-            if {$tb == $ta} {
-                return $vb
-            }
-            return [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]
+    # first sample at or after t, by bisection
+    set lo 0
+    set hi [expr {[llength $time] - 1}]
+    while {$lo < $hi} {
+        set middle [expr {($lo + $hi) / 2}]
+        if {[lindex $time $middle] < $t} {
+            set lo [expr {$middle + 1}]
+        } else {
+            set hi $middle
         }
     }
-    return [lindex $values end]
+    if {$lo == 0} {
+        return [lindex $values 0]
+    }
+    set ta [lindex $time [expr {$lo - 1}]]
+    set tb [lindex $time $lo]
+    set va [lindex $values [expr {$lo - 1}]]
+    set vb [lindex $values $lo]
+    if {$tb == $ta} {
+        return $vb
+    }
+    expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}
 }
 
 # ---------------------------------------------------------------- switch path
@@ -248,6 +256,40 @@ proc sfp::turn_off {table t_peak} {
         delay [expr {$t_edge - [lindex $time $decision]}]
 }
 
+# Turn-on of the pass switch ahead of t_peak: the drop VP - VS at the last
+# sample before the gate leaves its off level (above nine tenths of VS) on
+# its way down.
+proc sfp::turn_on {table t_peak} {
+    set time [sfm::column $table time]
+    set gate [sfm::column $table gate]
+    set drop [sfm::column $table drop]
+    set vs   [sfm::column $table vs_level]
+    set t_on {}
+    foreach t [sfp::edges $time [sfp::difference $gate $vs 0.5] 0.0 fall] {
+        if {$t < $t_peak} {
+            set t_on $t
+        }
+    }
+    if {$t_on eq {}} {
+        error "sfp: the rectifier never turned on ahead of the source peak"
+    }
+    for {set k [expr {[llength $time] - 1}]} {$k >= 0} {incr k -1} {
+        if {[lindex $time $k] < $t_on && [lindex $gate $k] > 0.9 * [lindex $vs $k]} {
+            return [lindex $drop $k]
+        }
+    }
+    error "sfp: the pass gate was never off ahead of its turn-on"
+}
+
+# values - fraction * reference, point by point
+proc sfp::difference {values reference fraction} {
+    set result {}
+    foreach v $values r $reference {
+        lappend result [expr {$v - $fraction * $r}]
+    }
+    return $result
+}
+
 # ---------------------------------------------------------------- bridge
 # One diode's share of a conducting pair: half the pair's drop at the pair's
 # current. Points are kept from 0 V up to the first at or past v_top, sorted.
@@ -321,42 +363,31 @@ proc sfp::write_params {path params} {
     return $path
 }
 
-# Lines of "name = number" from a run's output, as a dict; every name in
-# required must be there.
-proc sfp::figures {text required} {
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set result {}
-    foreach line [split $text "\n"] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            if {![regexp $number $value]} {
-                error "sfp: $name = '$value' is not a number"
-            }
-            dict set result $name $value
+# Figures that are not finite numbers fail
+proc sfp::check_finite {figures names} {
+    foreach name $names {
+        set value [dict get $figures $name]
+        if {$value != $value || abs($value) == Inf} {
+            error "sfp: the model printed $name = $value"
         }
     }
-    foreach name $required {
-        if {![dict exists $result $name]} {
-            error "sfp: no $name in the output"
-        }
-    }
-    return $result
+    return $figures
 }
 
-# Runs the compiled model on a parameter file; its output is kept beside it.
+# Runs the built model on a parameter file; its output is kept beside it.
 proc sfp::run_model {tag params_path options required} {
     set vvp [file join $sfb::root build model sf_model.vvp]
     if {![file readable $vvp]} {
         error "sfp: $vvp is missing; make model builds it"
     }
-    set log [file join [sfb::run_dir] $tag.log]
     set status [catch {exec vvp -n $vvp +params=$params_path {*}$options 2>@1} output]
-    set handle [open $log w]
+    set handle [open [file join [sfb::run_dir] $tag.log] w]
     puts $handle $output
     close $handle
     if {$status} {
-        error "sfp: the model failed on $params_path (see $log):\n$output"
+        error "sfp: the model failed on $params_path:\n$output"
     }
-    sfp::figures $output $required
+    sfp::check_finite [sfmod::figures $output $required] $required
 }
 
 # ==============================================================================
@@ -446,6 +477,7 @@ proc sfp::rect_measure {name} {
     variable frequency
     set table [sfb::table $name]
     set result [sfp::turn_off $table [expr {0.25 / $frequency}]]
+    dict set result v_turn_on [sfp::turn_on $table [expr {0.25 / $frequency}]]
 
     # the state 1 ms before the off edge, for a restart of the interface
     set t_save [expr {[dict get $result t_edge] - 1e-3}]
@@ -871,6 +903,7 @@ proc sfp::measure {tag} {
     dict set params r_pass [dict get $rect r_pass]
     dict set params t_off_delay [dict get $rect delay]
     dict set params i_off_threshold [dict get $rect threshold]
+    dict set params v_turn_on [dict get $rect v_turn_on]
     dict set params saved [dict get $rect saved]
 
     set params [dict merge $params [sfp::timer_measure ${tag}_timer]]

@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl sfmeasure.tcl]
 source [file join $here .. tcl sfbench.tcl]
+source [file join $here .. tcl sfmodel.tcl]
 source [file join $here .. tcl sfparams.tcl]
 
 proc near {value expected tolerance} {
@@ -42,6 +43,14 @@ test edges-direction {an unknown direction fails} -body {
 test interpolate-known {a value between samples} -body {
     near [sfp::interpolate {0 1 2} {0 10 30} 1.5] 20.0 1e-12
 } -result 1
+
+test interpolate-repeated {a repeated time point gives the first value there} -body {
+    sfp::interpolate {0 1 1 2} {0 10 20 30} 1
+} -result 10
+
+test interpolate-ends {both ends of the waveform} -body {
+    list [sfp::interpolate {0 1 2} {5 10 30} 0] [sfp::interpolate {0 1 2} {5 10 30} 2]
+} -result {5 30}
 
 test interpolate-outside {a time past the end fails} -body {
     sfp::interpolate {0 1 2} {0 10 30} 2.5
@@ -222,6 +231,26 @@ test turnoff-gate-off {a gate that never turned the switch on fails} -body {
     sfp::turn_off [table_of [dict get $table names] $rows] 500e-6
 } -returnCodes error -match glob -result {*was not on*}
 
+# VP - VS rising at 1 mV/us from -20 mV; the gate falls from 4 V between
+# the samples at 60 and 61 us, where the drop has reached 40 mV.
+proc turn_on_table {} {
+    set rows {}
+    for {set k 0} {$k <= 100} {incr k} {
+        set drop [expr {-20e-3 + 1e-3 * $k}]
+        set gate [expr {$k <= 60 ? 4.0 : 0.0}]
+        lappend rows [list [expr {$k * 1e-6}] 4.0 0.0 $drop $gate 1.8 4.0]
+    }
+    table_of {time vpn i_pass drop gate off vs_level} $rows
+}
+
+test turnon-known {the drop at the last sample with the gate off} -body {
+    near [sfp::turn_on [turn_on_table] 90e-6] 40e-3 1e-12
+} -result 1
+
+test turnon-after-peak {a turn-on after the source peak does not count} -body {
+    sfp::turn_on [turn_on_table] 50e-6
+} -returnCodes error -match glob -result {*never turned on*}
+
 # ---------------------------------------------------------------- bridge
 test bridge-half {half the pair's drop, sorted, up to 2 V} -body {
     set volts {}
@@ -256,7 +285,7 @@ proc full_params {} {
         lappend bridge [list [expr {0.1 * $k}] [expr {1e-9 * exp($k)}]]
     }
     dict create corner tt vs_hold 4.0 r_a 20.0 r_b 21.0 r_z 14.0 r_pass 3000.0 \
-        t_off_delay 10e-6 i_off_threshold 2e-6 t_dead 100e-9 v_res_offset -0.5e-3 \
+        t_off_delay 10e-6 i_off_threshold 2e-6 v_turn_on 40e-3 t_dead 100e-9 v_res_offset -0.5e-3 \
         i_quiescent 0.2e-6 width_search $widths width_run $widths bridge_iv $bridge
 }
 
@@ -276,7 +305,7 @@ test params-written {one line a scalar, 64 widths and the bridge points} -setup 
          [llength [lsearch -all $lines bridge_iv*]] [lindex [lsearch -inline $lines r_a*] 1]
 } -cleanup {
     removeFile params_written.txt
-} -result {96 {corner             tt} width_run_31 21 2.000000e+01}
+} -result {97 {corner             tt} width_run_31 21 2.000000e+01}
 
 test params-missing {a parameter not measured fails} -body {
     sfp::write_params [file join [temporaryDirectory] never.txt] [dict remove [full_params] r_z]
@@ -289,18 +318,16 @@ test params-widths {a short list of widths fails} -body {
 } -returnCodes error -match glob -result {*31 widths*}
 
 # ---------------------------------------------------------------- model output
-test figures-known {figures among other lines} -body {
-    set text "VCD info: dumpfile\ncal_code = 17\npower_ratio = 7.25\nflip_eff_pct = 78.5e0\n"
-    set figures [sfp::figures $text {cal_code power_ratio}]
-    list [dict get $figures cal_code] [dict get $figures power_ratio] [dict get $figures flip_eff_pct]
-} -result {17 7.25 78.5e0}
+test finite-known {finite figures pass through} -body {
+    sfp::check_finite {power_ratio 7.25 cal_code 17} {power_ratio cal_code}
+} -result {power_ratio 7.25 cal_code 17}
 
-test figures-missing {a required figure that is not printed fails} -body {
-    sfp::figures "cal_code = 17\n" {cal_code power_ratio}
-} -returnCodes error -match glob -result {*no power_ratio*}
+test finite-nan {a figure that is not a number fails} -body {
+    sfp::check_finite {power_ratio NaN} {power_ratio}
+} -returnCodes error -match glob -result {*power_ratio = NaN*}
 
-test figures-garbled {a figure that is not a number fails} -body {
-    sfp::figures "power_ratio = nan\n" {power_ratio}
-} -returnCodes error -match glob -result {*not a number*}
+test finite-inf {an infinite figure fails} -body {
+    sfp::check_finite {power_ratio 7.0 flip_eff_pct -Inf} {power_ratio flip_eff_pct}
+} -returnCodes error -match glob -result {*flip_eff_pct = -Inf*}
 
 cleanupTests

@@ -125,6 +125,24 @@ step's switch resistance and CP (with CB in series for A and B), the timer's 64 
 and calibrated), CB's balance, the quiescent current and the diode bridge at its best held
 voltage. Its parameters come from a plain text file of measured block figures.
 
+Two command benches measure those figures at the corner that they run at, write the file into
+their run folder and run the model on it. Their block runs are listed below.
+
+| Block run | Parameters |
+|---|---|
+| one falling flip of the extracted matrix from kit buffers, with sf_rect, the transducer, the board inductor and CB at 0.6 of VS | r_a, r_b, r_z: the drops of each step's switches over the inductor current at its peak |
+| sf_rect on the transducer into VS held through 10 ohm, from VPN at half of VS | r_pass at the source's peak; v_turn_on; i_off_threshold, the pass current at the last sample before the comparator opens the switch, and t_off_delay, from there to the logic's off edge |
+| sf_timer on sf_ref over every code with half high and low, driven through the logic's kit cells by a counter clocked by tick | 64 step widths, each the second period at its code; t_dead |
+| sf_rescmp on sf_ref, inputs through 500 ohm from a triangle of 20 mV about ground | v_res_offset, positive where res reads high (current still forward) early |
+| the whole interface with the transducer still | i_quiescent |
+| a conducting pair of bridge diodes into 1.1 V held through 10 ohm | bridge_iv, each point half the pair's drop, so that the upper diode's body effect is in it |
+
+The timer runs from 1.8 V rather than from sf_vreg, which would double the run's time; at tt
+that moved the widths by 10 to 30 ns. `model` then runs the model from reset and prints
+power_ratio. `agree` takes the model's calibrated code, restarts the whole interface 1 ms
+before a falling turn-off at that code (twice for CB's balance, once from it), runs the
+model's flip at the same code and CB, and prints the difference of the two flip efficiencies.
+
 The logic is checked three ways, none of them at a process corner.
 
 | Bench | Content |

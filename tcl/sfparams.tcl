@@ -162,6 +162,9 @@ proc sfp::timer_periods {time tick level t0} {
             lappend rises $t
         }
     }
+    if {![llength $rises]} {
+        return {}
+    }
     set falls {}
     foreach t [sfp::edges $time $tick $level fall] {
         if {$t > [lindex $rises 0]} {

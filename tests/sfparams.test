@@ -133,6 +133,10 @@ test timer-truncated {a waveform cut inside a period gives no period for it} -bo
     llength [sfp::timer_periods [lrange $time 0 end-3] [lrange $tick 0 end-3] 0.9 0]
 } -result 2
 
+test timer-still {a tick that never rises gives no period} -body {
+    sfp::timer_periods {0 1e-6 2e-6} {0 0 0} 0.9 0
+} -result {}
+
 test timer-inverted {an inverted tick gives the dead times as widths} -body {
     lassign [tick_wave] time tick
     set inverted {}

@@ -18,9 +18,11 @@ module sf_logic_tb;
 
   localparam real NS = 1e-9;
 
-  // Timer edges fall on the 1 ps grid, so widths agree to 2 ps. VPN from
-  // the event-driven run and from the same flip alone agree to 1 mV.
+  // Timer edges fall on the 1 ps grid, so widths agree to 2 ps, and a span
+  // of many periods to 1 ps an edge. VPN from the event-driven run and from
+  // the same flip alone agree to 1 mV.
   localparam real TIME_TOLERANCE = 2e-12;
+  localparam real EDGE_ROUNDING  = 1e-12;
   localparam real VOLT_TOLERANCE = 1e-3;
 
   localparam logic [5:0] SET_A = 6'b101010;
@@ -192,8 +194,8 @@ module sf_logic_tb;
     real t_low, expected;
     wait_run_low(t_low);
     expected = model.step_end[2] + 10.0 * (model.t_dead + model.width_of(0, model.step_half[2]));
-    check($sformatf("blanking ends at %0.9f s, expected %0.9f s", t_low, expected),
-          near(t_low, expected, TIME_TOLERANCE));
+    check($sformatf("blanking ends at %0.12f s, expected %0.12f s", t_low, expected),
+          near(t_low, expected, 20.0 * EDGE_ROUNDING));
   endtask
 
   // ---------------------------------------------------------------- calibration

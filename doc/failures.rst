@@ -396,41 +396,6 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    cause is the steps cut short inside one simulator step, which moved the
    search's decisions; the old run was not taken apart flip by flip.
 
-5a. Model and logic
-===================
-
-5a.1 Model's rectifier switched on again after each turn-off
-   In the first runs of the logic's bench around the real-number model,
-   the pass switch conducted again right after every turn-off, so a flip
-   started from a conducting side. The model turned the comparator on at
-   the same threshold at which it turned it off, whereas the transistor
-   comparator turns on about 43 mV above VS and off about 5 mV above it
-   (comparator alone, tt). Fix: the model takes a turn-on threshold of
-   its own, v_turn_on, which the model bench measures at each corner
-   (logic, make logic-bench; model at tt, ss_cold and ff_hot).
-
-5a.2 Timer widths cut short in the model bench's timer run
-   With the simulator paced only near the end of each ramp, some of the
-   64 widths came out up to 1 us short, as in Benches, section 5.12. The
-   timer's run is now paced at 5 MHz from start to end, which makes it the
-   longest block run of the bench at about 75 s (model, tt, signoff sim).
-
-5a.3 Blanking span judged to 2 ps
-   With the parameters that the model bench measured at tt, the falling
-   and rising flip cases of the logic bench failed on a blanking span
-   that printed equal to the expected one to 1 ns: ten periods of 20
-   rounded edges differ from the sum of the real widths by more than the
-   2 ps allowed for one width (make logic-bench). The span is now judged
-   to 1 ps an edge.
-
-5a.4 Timer slip hidden by calibration
-   The planted timer slip first drew the half-unit cell at the symbol's
-   default size. That moved the calibrated widths by only 2 to 11 %, and
-   power_ratio stayed above 4 (model, each corner, on a patched copy).
-   The slip now draws the cell at the comparator tail's size, which cuts
-   every calibrated step to about 1.2 us, and power_ratio falls to 3.07,
-   3.44 and 2.52 at tt, ss_cold and ff_hot (same runs).
-
 6. Open
 =======
 
@@ -525,3 +490,38 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    0.34 uA, so a fault that adds 0.6 uA still passes. The ref_startup row catches the same patch
    (the reference leaves its current window, started = 0). The fault is
    kept as a listed miss, and the design is not made weaker to catch it.
+
+7. Model and logic
+==================
+
+7.1 Model's rectifier switched on again after each turn-off
+   In the first runs of the logic's bench around the real-number model,
+   the pass switch conducted again right after every turn-off, so a flip
+   started from a conducting side. The model turned the comparator on at
+   the same threshold at which it turned it off, whereas the transistor
+   comparator turns on about 43 mV above VS and off about 5 mV above it
+   (comparator alone, tt). Fix: the model takes a turn-on threshold of
+   its own, v_turn_on, which the model bench measures at each corner
+   (logic, make logic-bench; model at tt, ss_cold and ff_hot).
+
+7.2 Timer widths cut short in the model bench's timer run
+   With the simulator paced only near the end of each ramp, some of the
+   64 widths came out up to 1 us short, as in Benches, section 5.12. The
+   timer's run is now paced at 5 MHz from start to end, which makes it the
+   longest block run of the bench at about 75 s (model, tt, signoff sim).
+
+7.3 Blanking span judged to 2 ps
+   With the parameters that the model bench measured at tt, the falling
+   and rising flip cases of the logic bench failed on a blanking span
+   that printed equal to the expected one to 1 ns: ten periods of 20
+   rounded edges differ from the sum of the real widths by more than the
+   2 ps allowed for one width (make logic-bench). The span is now judged
+   to 1 ps an edge.
+
+7.4 Timer slip hidden by calibration
+   The planted timer slip first drew the half-unit cell at the symbol's
+   default size. That moved the calibrated widths by only 2 to 11 %, and
+   power_ratio stayed above 4 (model, each corner, on a patched copy).
+   The slip now draws the cell at the comparator tail's size, which cuts
+   every calibrated step to about 1.2 us, and power_ratio falls to 3.07,
+   3.44 and 2.52 at tt, ss_cold and ff_hot (same runs).

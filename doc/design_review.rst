@@ -285,11 +285,18 @@ bench names are the benches of the sign-off configuration.
        the race at tick's rising edge between the gate closing and the
        state register changing is not timed by OpenSTA, which infers no
        clock-gating check there.
-     - Moderate (open)
-     - None yet. In the RTL the gate closes on tick itself, while the
-       state changes one clock-to-output delay later; no timing run shows
-       that margin in the routed netlist.
-     - Not covered
+     - Moderate
+     - Each enable is a register loaded on the rising edge of tick with
+       the coming step's switch set and gated by tick alone in one cell, a
+       leaf of tick's tree. The flow's timing script finds every such gate,
+       adds a data check from tick at the gate to the register output
+       there, held against the same edge with the hold uncertainty, and
+       checks that tick high alone holds every enable low. The clock
+       tree's latency balancing put seven delay buffers in front of the
+       gates (-0.73 ns at the slow corner) and is turned off. Reset drops
+       the enables through the clear of their registers.
+     - flow (gating_slack_ns, also in hold_slack_ns, 0.550 ns slow and
+       0.137 ns fast); logic; logic test and reset test
    * - 34
      - The arming flags, set on edges of off_p and off_n, are sampled by
        several registers on tick without a synchroniser.

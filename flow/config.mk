@@ -31,7 +31,11 @@ export CORE_MARGIN       = 2
 # Timing repair after the tree stops with ODB-0445 when it undoes a move on
 # a net under the tree's non-default rule (met while a path still failed by
 # hundreds of ns), so the tree is built without one.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+#
+# The tree's latency balancing puts seven delay buffers in front of tick's
+# branch to the enable gates, which then close 0.73 ns (slow corner) after
+# the switch registers have changed on the same edge. It is turned off.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none -no_insertion_delay
 
 # ---------------------------------------------------------------- repair
 export HOLD_SLACK_MARGIN  = 0.1

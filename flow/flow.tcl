@@ -81,7 +81,7 @@ set ::env(SF_TIMING_ODB)  [file join $results 6_final.odb]
 set ::env(SF_TIMING_SPEF) [file join $results 6_final.spef]
 set ::env(SF_TIMING_SDC)  [file join $root flow sf_ctrl.sdc]
 
-set worst [dict create setup_slack_ns {} hold_slack_ns {}]
+set worst [dict create setup_slack_ns {} hold_slack_ns {} gating_slack_ns {}]
 foreach corner $corners {
     set ::env(SF_TIMING_LIB) [dict get $libraries $corner]
     set timing_log [file join $work timing_$corner.log]
@@ -95,7 +95,7 @@ foreach corner $corners {
         fail "timing at $corner: $line"
     }
 
-    foreach figure {setup_slack_ns hold_slack_ns} {
+    foreach figure {setup_slack_ns hold_slack_ns gating_slack_ns} {
         if {![regexp -line "^$figure = (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
             fail "timing at $corner printed no $figure (log: $timing_log)"
         }
@@ -127,6 +127,9 @@ if {$counted != $listed} {
 }
 
 # ---------------------------------------------------------------- figures
-puts [format "setup_slack_ns = %.4f" [dict get $worst setup_slack_ns]]
-puts [format "hold_slack_ns = %.4f"  [dict get $worst hold_slack_ns]]
+# The race at the enable gates is a hold check, so its slack is part of
+# hold_slack_ns as well as a figure of its own.
+puts [format "setup_slack_ns = %.4f"  [dict get $worst setup_slack_ns]]
+puts [format "hold_slack_ns = %.4f"   [dict get $worst hold_slack_ns]]
+puts [format "gating_slack_ns = %.4f" [dict get $worst gating_slack_ns]]
 puts "route_violations = $counted"

@@ -45,7 +45,8 @@ set_input_delay -clock tick -min 0.0                        $sensed
 
 # The POR moves rst_n with tick stopped (run is low in reset), so the release
 # never meets a tick edge and has no removal check. Its zero delay keeps the
-# recovery check and the drop of the enables timed.
+# recovery check timed. The enables drop in reset through the clear of their
+# registers, an arc that STA does not time.
 set_input_delay -clock tick 0.0 [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 

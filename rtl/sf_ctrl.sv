@@ -40,6 +40,7 @@ module sf_ctrl #(
   state_t     state;
   logic       falling;
   logic [5:0] blank_count;
+  logic [5:0] switches;
 
   // ---------------------------------------------------------------- arming
   // A turn-on edge (off rising) asks for one timer period at code 0. At its
@@ -99,12 +100,21 @@ module sf_ctrl #(
   // A search that began below vs_cal is run once more when VS has risen.
   assign recal_now = !code_force && cal_started_low && vs_cal && !recal_used;
 
+  // ---------------------------------------------------------------- switch sets
+  // Config A aims VPN at +VB, B at -VB, Z at 0. A falling flip runs A, Z, B
+  // and a rising one B, Z, A. Bits are sa1 sa2 sb1 sb2 sc1 sc2.
+  localparam logic [5:0] CONFIG_A   = 6'b101010;
+  localparam logic [5:0] CONFIG_B   = 6'b011001;
+  localparam logic [5:0] CONFIG_Z   = 6'b100100;
+  localparam logic [5:0] CONFIG_OFF = 6'b000000;
+
   // ---------------------------------------------------------------- sequencer
   always_ff @(posedge tick or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
       falling         <= 1'b1;
       blank_count     <= '0;
+      switches        <= CONFIG_OFF;
       ack_p           <= 1'b0;
       ack_n           <= 1'b0;
       on_ack_p        <= 1'b0;
@@ -119,8 +129,9 @@ module sf_ctrl #(
     end else begin
       case (state)
         IDLE: if (req_p || req_n) begin
-          state   <= STEP1;
-          falling <= req_p;
+          state    <= STEP1;
+          falling  <= req_p;
+          switches <= req_p ? CONFIG_A : CONFIG_B;
           if (recal_now) begin
             sar_code        <= 5'b10000;
             sar_bit         <= 5'b10000;
@@ -145,7 +156,8 @@ module sf_ctrl #(
         // inductor current started from zero. res high is current still
         // flowing forward: the step was early and the code must come down.
         STEP1: begin
-          state <= STEPZ;
+          state    <= STEPZ;
+          switches <= CONFIG_Z;
           if (cal_active && !code_force) begin
             sar_code <= (res ? (sar_code & ~sar_bit) : sar_code) | (sar_bit >> 1);
             sar_bit  <= sar_bit >> 1;
@@ -153,11 +165,15 @@ module sf_ctrl #(
           end
         end
 
-        STEPZ: state <= STEP3;
+        STEPZ: begin
+          state    <= STEP3;
+          switches <= falling ? CONFIG_B : CONFIG_A;
+        end
 
         STEP3: begin
           state       <= BLANK;
           blank_count <= '0;
+          switches    <= CONFIG_OFF;
         end
 
         BLANK: begin
@@ -171,7 +187,10 @@ module sf_ctrl #(
           blank_count <= blank_count + 6'd1;
         end
 
-        default: state <= IDLE;
+        default: begin
+          state    <= IDLE;
+          switches <= CONFIG_OFF;
+        end
       endcase
     end
   end
@@ -188,30 +207,10 @@ module sf_ctrl #(
   assign timer_code = (state == BLANK || qualify) ? 5'd0 : code;
 
   // ---------------------------------------------------------------- switch enables
-  // Config A aims VPN at +VB, B at -VB, Z at 0. A falling flip runs A, Z, B
-  // and a rising one B, Z, A. tick high is the dead time between steps.
-  logic cfg_a, cfg_b, cfg_z;
-
-  always_comb begin
-    cfg_a = 1'b0;
-    cfg_b = 1'b0;
-    cfg_z = 1'b0;
-    case (state)
-      STEP1:   if (falling) cfg_a = 1'b1; else cfg_b = 1'b1;
-      STEPZ:   cfg_z = 1'b1;
-      STEP3:   if (falling) cfg_b = 1'b1; else cfg_a = 1'b1;
-      default: ;
-    endcase
-  end
-
-  logic live;
-  assign live = rst_n && !tick;
-
-  assign en_sa1 = live && (cfg_a || cfg_z);
-  assign en_sa2 = live && cfg_b;
-  assign en_sb1 = live && (cfg_a || cfg_b);
-  assign en_sb2 = live && cfg_z;
-  assign en_sc1 = live && cfg_a;
-  assign en_sc2 = live && cfg_b;
+  // tick high is the dead time between steps. Each enable is one register
+  // gated by tick alone, with no decode behind the gate. The registers change
+  // on the edge that closes it, a race that the flow times. Reset clears the
+  // registers.
+  assign {en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2} = tick ? CONFIG_OFF : switches;
 
 endmodule

@@ -96,7 +96,13 @@ test model-5 {a garbled value stops the model} -body {
 } -returnCodes error -match glob -result {*'120n' is not a number*}
 
 test model-6 {a short bridge table stops the model} -body {
-    sfmod::run $vvp [params_with short.params {regsub -all -line {^bridge_iv ([1-9]|0\.[5-9]).*$} $text {}}] \
+    sfmod::run $vvp [params_with short.params {
+        set point 0
+        join [lmap line [split $text \n] {
+            if {[string match bridge_iv* $line] && [incr point] % 5 != 0} { continue }
+            set line
+        }] \n
+    }] \
         {flip_eff_pct} +mode=flip +code=17
 } -returnCodes error -match glob -result {*at least 20 needed*}
 

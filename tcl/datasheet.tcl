@@ -541,7 +541,10 @@ append text "them in Icarus for the reset test, and through the stock\n"
 append text "OpenROAD-flow-scripts flow on sky130hd, routed and timed at the slow\n"
 append text "([lindex $flow_corners 0]) and fast ([lindex $flow_corners 1]) Liberty corners with a\n"
 append text "5 % derate. tick is constrained at 2.5 us with a 50 ns dead time, and\n"
-append text "off_p and off_n are clocks asynchronous to it.\n\n"
+append text "off_p and off_n are clocks asynchronous to it. The switch enables come\n"
+append text "from registers clocked by tick and are gated by tick alone, and the race\n"
+append text "between that gate closing and the registers changing on the same edge is\n"
+append text "timed at both corners as a check of its own, inside the hold slack.\n\n"
 append text "The logic's figures of the same run are the following.\n\n"
 set rows {{Row Value Unit}}
 foreach row {logic_reset logic_bench logic_setup_slack logic_hold_slack logic_route} {

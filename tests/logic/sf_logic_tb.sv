@@ -36,7 +36,7 @@ module sf_logic_tb;
   task automatic check(input string what, input bit ok);
     if (!ok) begin
       errors++;
-      $display("  error: %s", what);
+      $display("  check failed: %s", what);
     end
   endtask
 
@@ -45,7 +45,7 @@ module sf_logic_tb;
       $display("case %s: pass", name);
     end else begin
       failures++;
-      $display("case %s: FAIL (%0d errors)", name, errors);
+      $display("case %s: FAIL (%0d checks failed)", name, errors);
     end
     errors = 0;
   endtask
@@ -74,14 +74,14 @@ module sf_logic_tb;
     end else if (!$isunknown(enables)) begin
       if (enables != 6'b0 && enables != SET_A && enables != SET_B && enables != SET_Z) begin
         errors++;
-        $display("  error: illegal switch set %b at %0.9f s", enables, now());
+        $display("  check failed: illegal switch set %b at %0.9f s", enables, now());
       end else if (enables != 6'b0 && last_set != 6'b0) begin
         errors++;
-        $display("  error: %b to %b with no dead time at %0.9f s", last_set, enables, now());
+        $display("  check failed: %b to %b with no dead time at %0.9f s", last_set, enables, now());
       end else if (enables != 6'b0 && model.step_count > 0 && run === 1'b1 &&
                    now() - last_off_time < model.t_dead - TIME_TOLERANCE) begin
         errors++;
-        $display("  error: dead time of %0.3g s at %0.9f s", now() - last_off_time, now());
+        $display("  check failed: dead time of %0.3g s at %0.9f s", now() - last_off_time, now());
       end
       if (enables == 6'b0 && last_set != 6'b0) last_off_time = now();
       last_set = enables;

@@ -11,12 +11,14 @@
 * its own holds the step near 20 ns while a switch enable is high, and while
 * the timer runs at the flip's code in the period before the first step.
 * Blanking and qualification run at code 0 and are left unpaced, at the
-* cost of the same pacing for a flip at code 0. The source loads no node of
-* the interface. The reset gates it, because before the POR releases the
-* logic its outputs sit near 0.27 V each.
+* cost of the same pacing for a flip at code 0, except while tick is up:
+* with steps of 20 us there, gear held the latch and the tick's delay loop
+* at a balance half way up vdd18, and the timer stopped with run high. The
+* source loads no node of the interface. The reset gates it, because
+* before the POR releases the logic its outputs sit near 0.27 V each.
 bpace    0      pace   i = (v(xtop.rst_n) > 0.9)
 +                          * (v(xtop.en_sa1) + v(xtop.en_sa2) + v(xtop.en_sb1) + v(xtop.en_sb2)
-+                             + v(xtop.en_sc1) + v(xtop.en_sc2)
++                             + v(xtop.en_sc1) + v(xtop.en_sc2) + 2 * (v(xtop.tick) > 0.1)
 +                             + (v(xtop.run) > 0.9) * (v(xtop.timer_code4) + v(xtop.timer_code3)
 +                                + v(xtop.timer_code2) + v(xtop.timer_code1) + v(xtop.timer_code0)) > 0.9)
 +                          * 1u * sin(6.2831853 * 5e6 * time)

@@ -396,6 +396,25 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    cause is the steps cut short inside one simulator step, which moved the
    search's decisions; the old run was not taken apart flip by flip.
 
+5.15 Flip timer stopped in blanking with run high
+   At ff_hot the harvest bench's measured run made two flips where three
+   were due, and failed (harvest, ff_hot, whole run on ae5965f). After the
+   rising flip the timer's latch and the delay loop that resets it sat at
+   a balance half way up vdd18 (tick 0.69 V, q 0.67 V, the delay's output
+   0.63 V) with run high, so the timer stopped and drew 27 uA, and no turn-off
+   was accepted again. That period runs at code 0, which was left unpaced,
+   and ngspice was taking 20 us steps there; gear at such steps holds a
+   balance that is unstable in the circuit, because the delay's Schmitt
+   inverter has no stable output half way. The same run made with the
+   logic of the commit before the registered enables stopped the same way,
+   so the logic change was not the cause (scratch reruns of the measured
+   deck). The whole run of 2fd2a1b passed at the same code; its restart
+   began from a state saved in a calibration run with a 20 us step bound. Fix: the step pacing
+   also runs while tick is above 0.1 V, about 100 ns a period; the same
+   deck then makes its three flips with no stall in 132 s (scratch rerun).
+   The previous whole runs passed only because their states never met the
+   balance.
+
 6. Open
 =======
 

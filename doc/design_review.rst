@@ -17,7 +17,7 @@ of the plan and the specification added cases 13 to 16. The first whole
 circuit was then reviewed from its netlists and the data of a whole sign-off
 run, which added cases 17 to 23, and cases 24 to 27 were met while fixing
 them. Cases 28 to 31 were met while closing corners and the extracted
-matrix, and cases 32 to 34 while building the model and the logic's flow. The plan was changed as each fix says. No limit was eased.
+matrix, cases 32 to 34 while building the model and the logic's flow, and case 35 in the whole run that followed. The plan was changed as each fix says. No limit was eased.
 
 2. Findings
 ===========
@@ -305,3 +305,12 @@ bench names are the benches of the sign-off configuration.
        and every flag raises run, so the flags are settled before they are
        sampled; the SDC makes them asynchronous on that ground.
      - logic (spurious edge and turn-on glitch cases); flow
+   * - 35
+     - In blanking, run at code 0 and unpaced, the timer's latch and its
+       reset delay sat at a half-way balance under 20 us steps, so the
+       timer stopped with run high and the next turn-off was refused; the
+       harvest bench at ff_hot lost its third flip.
+     - Serious (bench)
+     - The step pacing also runs while tick is up.
+     - harvest at ff_hot (scratch rerun of the failing measured deck and
+       the next whole run)

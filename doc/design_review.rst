@@ -17,7 +17,9 @@ of the plan and the specification added cases 13 to 16. The first whole
 circuit was then reviewed from its netlists and the data of a whole sign-off
 run, which added cases 17 to 23, and cases 24 to 27 were met while fixing
 them. Cases 28 to 31 were met while closing corners and the extracted
-matrix, cases 32 to 34 while building the model and the logic's flow, and case 35 in the whole run that followed. The plan was changed as each fix says. No limit was eased.
+matrix, cases 32 to 34 while building the model and the logic's flow, and
+case 35 in the whole run that followed. The plan was changed as each fix
+says. No limit was eased.
 
 2. Findings
 ===========

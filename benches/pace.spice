@@ -11,9 +11,8 @@
 * its own holds the step near 20 ns while a switch enable is high, and while
 * the timer runs at the flip's code in the period before the first step.
 * Blanking and qualification run at code 0 and are left unpaced, at the
-* cost of the same pacing for a flip at code 0, except while tick is up:
-* with steps of 20 us there, gear held the latch and the tick's delay loop
-* at a balance half way up vdd18, and the timer stopped with run high. The
+* cost of the same pacing for a flip at code 0, except while tick is up,
+* so that the latch's set and reset at code 0 are resolved too. The
 * source loads no node of the interface. The reset gates it, because
 * before the POR releases the logic its outputs sit near 0.27 V each.
 bpace    0      pace   i = (v(xtop.rst_n) > 0.9)

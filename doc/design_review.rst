@@ -308,11 +308,15 @@ bench names are the benches of the sign-off configuration.
        sampled; the SDC makes them asynchronous on that ground.
      - logic (spurious edge and turn-on glitch cases); flow
    * - 35
-     - In blanking, run at code 0 and unpaced, the timer's latch and its
-       reset delay sat at a half-way balance under 20 us steps, so the
-       timer stopped with run high and the next turn-off was refused; the
-       harvest bench at ff_hot lost its third flip.
-     - Serious (bench)
-     - The step pacing also runs while tick is up.
-     - harvest at ff_hot (scratch rerun of the failing measured deck and
-       the next whole run)
+     - At ff_hot the timer's latch and its reset delay rest at a balance
+       half way up vdd18 after a flip, so the timer stops with run high,
+       draws 25 to 27 uA, and the next turn-off is refused; the harvest
+       bench at ff_hot lost its third flip.
+     - Serious (open)
+     - The step pacing also runs while tick is up, and the harvest deck
+       then passed, but reverse ff_hot sample 1 of the next whole run
+       still rested 4.8 ms at 40 ns steps, so the state is the circuit's:
+       the timer's reset loop must be redesigned (Failures, section 6.8).
+     - Not covered: no row fails on it, because the stall ends at the next
+       turn-on; harvest at ff_hot and reverse at ff_hot show it when it
+       strikes

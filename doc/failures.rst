@@ -396,25 +396,6 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    cause is the steps cut short inside one simulator step, which moved the
    search's decisions; the old run was not taken apart flip by flip.
 
-5.15 Flip timer stopped in blanking with run high
-   At ff_hot the harvest bench's measured run made two flips where three
-   were due, and failed (harvest, ff_hot, whole run on ae5965f). After the
-   rising flip the timer's latch and the delay loop that resets it sat at
-   a balance half way up vdd18 (tick 0.69 V, q 0.67 V, the delay's output
-   0.63 V) with run high, so the timer stopped and drew 27 uA, and no turn-off
-   was accepted again. That period runs at code 0, which was left unpaced,
-   and ngspice was taking 20 us steps there; gear at such steps holds a
-   balance that is unstable in the circuit, because the delay's Schmitt
-   inverter has no stable output half way. The same run made with the
-   logic of the commit before the registered enables stopped the same way,
-   so the logic change was not the cause (scratch reruns of the measured
-   deck). The whole run of 2fd2a1b passed at the same code; its restart
-   began from a state saved in a calibration run with a 20 us step bound. Fix: the step pacing
-   also runs while tick is above 0.1 V, about 100 ns a period; the same
-   deck then makes its three flips with no stall in 132 s (scratch rerun).
-   The previous whole runs passed only because their states never met the
-   balance.
-
 6. Open
 =======
 
@@ -461,8 +442,13 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    and 200 CPU minutes while other jobs shared the machine (whole run on
    2fd2a1b). In that run the reverse bench ran from minute 9.7 to 31.2,
    and cal_low_vs, a single 3.7 min calibration whose row sign-off takes
-   last, started at minute 28.1 and ended the scuttle_flip run. Not fixed
-   yet.
+   last, started at minute 28.1 and ended the scuttle_flip run. With the
+   model, agree, flow and logic benches and their faults added, the run of
+   657a070 took 52.2 min and 279 CPU minutes: the reverse bench alone
+   summed 178 run minutes, of which one calibration (ff_hot sample 1)
+   took 20 min because of the timer's stall (section 6.8), and the other
+   whole-interface runs took 25 to 40 % longer each than in the run of
+   2fd2a1b on the same decks. Not fixed yet.
 
 6.5 Start-up at ss_cold rests on one half-cycle
    In the start-up run at ss_cold the triple flip comes in the first
@@ -509,6 +495,33 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    0.34 uA, so a fault that adds 0.6 uA still passes. The ref_startup row catches the same patch
    (the reference leaves its current window, started = 0). The fault is
    kept as a listed miss, and the design is not made weaker to catch it.
+
+6.8 Flip timer held half way with run high at ff_hot
+   At ff_hot the harvest bench's measured run made two flips where three
+   were due, and failed (harvest, ff_hot, whole run on ae5965f). After the
+   rising flip the timer's latch and the delay loop that resets it sat at
+   a balance half way up vdd18 (tick 0.69 V, q 0.67 V, the delay's output
+   0.63 V, vdd18 1.40 V) with run high, so the timer stopped and drew
+   27 uA, and no turn-off was accepted again (scratch rerun of the
+   measured deck). The logic of the commit before the registered enables
+   stopped the same way, so the logic change is not the cause. That period
+   runs at code 0, then unpaced, with 20 us steps, so the step pacing now
+   also runs while tick is above 0.1 V, and the same deck then made its
+   three flips (scratch rerun).
+
+   The pacing does not cure it. In the next whole run (657a070) every row
+   was met, but the calibration of reverse ff_hot sample 1 drew 25 uA from
+   VS for 4.8 ms after its third flip while the simulator kept 40 ns steps
+   (the pacing, so tick or a running flip code was up), until the next
+   turn-on of the N side; it then calibrated and met the row. A balance
+   that holds for 4.8 ms at 40 ns steps is a state of the circuit, not of
+   the solver: at 70 C with vdd18 near 1.4 to 1.5 V the tick's delay loop
+   (RC, Schmitt inverter, latch reset) can rest half way. The timer's
+   reset loop must be redesigned so that it has no such state (for example
+   a reset pulse from an edge rather than a level, or the Schmitt inverter
+   sized for hysteresis at 1.4 V), and the block bench must show the
+   stall's absence at ff_hot with vdd18 at its lowest. Not fixed yet; it
+   also cost that run 20 CPU minutes of paced steps.
 
 7. Model and logic
 ==================

@@ -49,12 +49,19 @@ proc sfb::inline {path} {
     return $out
 }
 
-# Header of every deck: the corner's models and cells from signoff, the kit
-# cells of the logic shell, then the top level, the board and the step pacing.
-proc sfb::preamble {title} {
+# Title and the corner's models and cells from signoff, the kit cells of the
+# logic shell among them
+proc sfb::header {title} {
     set text "* $title\n"
     append text ".include [sfb::env SIGNOFF_HEADER]\n"
     append text ".include [sfb::env SIGNOFF_NETLIST]\n"
+    return $text
+}
+
+# Header of every whole-interface deck, then the top level, the board and
+# the step pacing
+proc sfb::preamble {title} {
+    set text [sfb::header $title]
     append text [sfb::inline spice/sf_top.spice]
     append text [sfb::inline benches/board.spice]
     append text [sfb::inline benches/pace.spice]

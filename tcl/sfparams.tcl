@@ -397,13 +397,6 @@ proc sfp::run_model {tag params_path options required} {
 # decks
 # ==============================================================================
 
-proc sfp::header {title} {
-    set text "* $title\n"
-    append text ".include [sfb::env SIGNOFF_HEADER]\n"
-    append text ".include [sfb::env SIGNOFF_NETLIST]\n"
-    return $text
-}
-
 # XSPICE would cut trtol to 1 for a deck with digital parts; it keeps its
 # usual 7 here, as in the interface runs.
 proc sfp::control {name analysis saves lets vectors} {
@@ -445,7 +438,7 @@ proc sfp::rect_deck {name} {
         error "sfp: no P pass switch in spice/sf_rect.spice"
     }
     set vs_hold [sfb::env SIGNOFF_VDD]
-    set text [sfp::header "rectifier pass resistance and turn-off at VS $vs_hold V"]
+    set text [sfb::header "rectifier pass resistance and turn-off at VS $vs_hold V"]
     append text $sensed
     append text "
 * ---------------------------------------------------------------- transducer
@@ -511,7 +504,7 @@ proc sfp::matrix_deck {name} {
     variable vb_fraction
     variable configs
     set vs_hold [sfb::env SIGNOFF_VDD]
-    set text [sfp::header "switch paths of the extracted matrix, one falling flip"]
+    set text [sfb::header "switch paths of the extracted matrix, one falling flip"]
     append text [sfb::inline spice/sf_rect.spice]
     append text [sfb::inline benches/board.spice]
     append text "
@@ -666,7 +659,7 @@ proc sfp::timer_deck {name} {
             set stop [expr {$stop + 2.0 * $width_bound * 4.5 / (4.0 + $code + 0.5 * $half)}]
         }
     }
-    set text [sfp::header "flip timer widths over code and half"]
+    set text [sfb::header "flip timer widths over code and half"]
     append text [sfp::bias_text source timer]
     append text "
 * ---------------------------------------------------------------- code counter
@@ -770,7 +763,7 @@ proc sfp::rescmp_deck {name} {
     set t_ramp [expr {$settle + $ramp_hold}]
     set t_end [expr {$t_ramp + 2.0 * $ramp_edge}]
     set ramp "pwl(0 -$ramp_peak $t_ramp -$ramp_peak [expr {$t_ramp + $ramp_edge}] $ramp_peak $t_end -$ramp_peak)"
-    set text [sfp::header "residual comparator offset"]
+    set text [sfb::header "residual comparator offset"]
     append text [sfp::bias_text vreg rescmp]
     append text "
 * ---------------------------------------------------------------- residual comparator
@@ -808,7 +801,7 @@ proc sfp::quiescent_deck {name} {
     variable rp
     variable r_hold
     set vs_hold [sfb::env SIGNOFF_VDD]
-    set text [sfp::header "quiescent current at VS $vs_hold V, transducer still"]
+    set text [sfb::header "quiescent current at VS $vs_hold V, transducer still"]
     append text [sfb::inline spice/sf_top.spice]
     append text [sfb::inline benches/board.spice]
     append text "
@@ -858,7 +851,7 @@ proc sfp::bridge_deck {name} {
     variable bridge_hold
     variable bridge_geometry
     variable r_hold
-    set text [sfp::header "bridge diode pair into $bridge_hold V"]
+    set text [sfb::header "bridge diode pair into $bridge_hold V"]
     append text "
 vpair    bp     bn     0
 xup      bp     bp     bo   0  sky130_fd_pr__nfet_g5v0d10v5 $bridge_geometry

@@ -557,3 +557,12 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    The slip now draws the cell at the comparator tail's size, which cuts
    every calibrated step to about 1.2 us, and power_ratio falls to 3.07,
    3.44 and 2.52 at tt, ss_cold and ff_hot (same runs).
+
+7.5 Planted search fault gave no value
+   In the whole run on ae5965f the fault sar_inverted was not counted as
+   caught: the logic bench printed each failed check as a line starting
+   with "error:", which voids a command bench's run, so the row had no
+   value to miss (faults, sar_inverted). The bench now prints a failed
+   check as "check failed:", and the patched copy then gives failures = 5
+   and a missed logic_bench row (signoff sim of the logic bench on a
+   patched copy); the next whole run (657a070) counted the fault as caught.

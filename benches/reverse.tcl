@@ -12,8 +12,9 @@ set inductance 47e-6
 set resistance 10
 
 # ---------------------------------------------------------------- calibration from reset
-# At 5.0 V a flip of 75 % leaves VPN too low for the next half-cycle to
-# reach VS, so a node there runs no flips in steady state. The search is
+# From reset no flip has yet swung VPN, so the rectifier conducts only
+# while VS is below the transducer's open-circuit peak, about 4.0 V, and a
+# run from reset at 5.0 V would see no turn-off to flip at. The search is
 # made with VS held at the corner's supply, or at 4.0 V where that is
 # higher; the code is kept when VS later rises, as in the interface.
 set vs_search [expr {min($vs, 4.0)}]

@@ -59,7 +59,10 @@ rci2     ci2    0      10k
 rci1     ci1    0      10k
 rci0     ci0    0      10k
 
-xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
+* ---------------------------------------------------------------- interface
+* The IP's own draw from VS is sensed, for the charge that each flip takes.
+vip      vs     vs_ip  0
+xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 + co4 co3 co2 co1 co0 done vdd18 sf_top
 
 .csparam t_release_s = {t_release}
@@ -68,8 +71,10 @@ xtop vs 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 .control
 set num_threads=1
 set xtrtol=7
-save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1_x) v(xtop.xmat.xdrv_sa1_xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
-tran 10n 55m 0 20u
+save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1_x) v(xtop.xmat.xdrv_sa1_xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run) i(vip)
+* The first flip comes at the zero of 30 or 40 ms, after the forced
+* latches are released; the run goes on for five half-cycles after it.
+tran 10n 91m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 meas tran vs_top max v(vs)
@@ -88,7 +93,7 @@ echo latch_sa1_released_v = $&latch_free
 
 set wr_singlescale
 set wr_vecnames
-wrdata startup.dat vpn active v(vs) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run)
+wrdata startup.dat vpn active v(vs) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run) i(vip)
 .endc
 
 .end

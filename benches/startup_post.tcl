@@ -1,14 +1,30 @@
 # ------------------------------------------------------------------------------
 # startup_post.tcl
-# Complete triple flips of the cold-start run
+# Flips of the cold-start run and the charge each draws
 # ------------------------------------------------------------------------------
 
 source [file join [pwd] tcl sfmeasure.tcl]
 
 set table [sfm::read_table [file join $env(SIGNOFF_DIR) startup.dat]]
-set flips [sfm::flips [sfm::column $table time] [sfm::column $table vpn] \
-    [sfm::column $table active] 0.5 1e-6]
+set time [sfm::column $table time]
+set flips [sfm::flips $time [sfm::column $table vpn] [sfm::column $table active] 0.5 1e-6]
 puts "triple_flips = [llength $flips]"
-if {[llength $flips]} {
-    puts "first_flip_ms = [format %.3f [expr {1e3 * [dict get [lindex $flips 0] start]}]]"
+if {[llength $flips] == 0} {
+    exit 0
 }
+puts "first_flip_ms = [format %.3f [expr {1e3 * [dict get [lindex $flips 0] start]}]]"
+
+# flips in the last four of the five half-cycles after the first
+set late [sfm::late_flips $flips 10e-3 2 5 [lindex $time end] 0.5e-3]
+puts "late_flips = [llength $late]"
+
+# charge drawn from VS by each flip, its wait and its blanking
+set windows [sfm::high_windows $time [sfm::column $table v(xtop.run)] 0.9]
+set charges [sfm::flip_charge $time [sfm::column $table i(vip)] $windows $flips]
+set worst 0.0
+foreach flip $flips charge $charges {
+    set vs [sfm::mean_value $time [sfm::column $table v(vs)] [dict get $flip start] [dict get $flip end]]
+    puts [format "flip at %.3f ms, VS %.3f V: %.3f nC" [expr {1e3 * [dict get $flip start]}] $vs [expr {1e9 * $charge}]]
+    set worst [expr {max($worst, $charge)}]
+}
+puts "flip_charge_nc = [format %.4f [expr {1e9 * $worst}]]"

@@ -390,6 +390,7 @@ module sf_model (
 
   // ---------------------------------------------------------------- logic
   logic en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2;
+  logic sense;
 
   sf_ctrl ctrl (
     .rst_n      (rst_n),
@@ -402,6 +403,7 @@ module sf_model (
     .code_force (code_force),
     .code_in    (code_in),
     .run        (run),
+    .sense      (sense),
     .half       (half),
     .cal_done   (cal_done),
     .code       (code),

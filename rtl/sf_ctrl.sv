@@ -16,6 +16,7 @@ module sf_ctrl #(
   input  logic       code_force,
   input  logic [4:0] code_in,
   output logic       run,
+  output logic       sense,
   output logic       half,
   output logic       cal_done,
   output logic [4:0] code,
@@ -51,6 +52,11 @@ module sf_ctrl #(
   // Each edge toggles a flag that the sequencer acknowledges by copying it
   // back. A turn-off edge that arrives while a flip, its blanking or a
   // qualification is under way is dropped.
+  //
+  // A side that already conducts when reset releases has had its turn-on
+  // edge inside reset. Until the first tick it asks for qualification as if
+  // that edge had come, because at low VS on a small CS the POR can fall and
+  // rise inside one half-cycle, and no flip would ever follow.
   logic toggle_p, toggle_n;
   logic ack_p, ack_n;
   logic req_p, req_n;
@@ -58,13 +64,14 @@ module sf_ctrl #(
   logic on_ack_p, on_ack_n;
   logic on_req_p, on_req_n;
   logic armed_p, armed_n;
+  logic fresh;
   logic qualify;
   logic busy;
 
   assign req_p    = toggle_p ^ ack_p;
   assign req_n    = toggle_n ^ ack_n;
-  assign on_req_p = on_toggle_p ^ on_ack_p;
-  assign on_req_n = on_toggle_n ^ on_ack_n;
+  assign on_req_p = (on_toggle_p ^ on_ack_p) | (fresh & off_p);
+  assign on_req_n = (on_toggle_n ^ on_ack_n) | (fresh & off_n);
   assign qualify  = (state == IDLE) && !req_p && !req_n && (on_req_p || on_req_n);
   assign busy     = req_p | req_n | on_req_p | on_req_n | (state != IDLE);
   assign run      = busy;
@@ -112,6 +119,7 @@ module sf_ctrl #(
   always_ff @(posedge tick or negedge rst_n) begin
     if (!rst_n) begin
       state           <= IDLE;
+      fresh           <= 1'b1;
       falling         <= 1'b1;
       blank_count     <= '0;
       switches        <= CONFIG_OFF;
@@ -127,6 +135,7 @@ module sf_ctrl #(
       cal_started_low <= 1'b0;
       recal_used      <= 1'b0;
     end else begin
+      fresh <= 1'b0;
       case (state)
         IDLE: if (req_p || req_n) begin
           state    <= STEP1;
@@ -201,6 +210,11 @@ module sf_ctrl #(
   assign code     = code_force ? code_in : sar_code;
   assign half     = code_force || !cal_active;
   assign cal_done = !cal_active;
+
+  // The residual comparator is biased only while its decision is due: the
+  // wait before a search flip's first step, and that step.
+  assign sense = !code_force && (cal_active || recal_now) &&
+                 ((state == IDLE && (req_p || req_n)) || state == STEP1);
 
   // Blanking and qualification run the timer at code 0, its longest period,
   // so that ten periods give at least 100 us whatever the flip code.

@@ -8,7 +8,7 @@
 // most significant bit.
 module sf_ctrl_shell (
   input  wire [12:0] din,
-  output wire [18:0] dout
+  output wire [19:0] dout
 );
 
   sf_ctrl u_ctrl (
@@ -21,6 +21,7 @@ module sf_ctrl_shell (
     .vs_high    (din[6]),
     .code_force (din[5]),
     .code_in    (din[4:0]),
+    .sense      (dout[19]),
     .run        (dout[18]),
     .half       (dout[17]),
     .cal_done   (dout[16]),

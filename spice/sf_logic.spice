@@ -5,7 +5,7 @@
 
 .subckt sf_logic vdd18 gnd rst_n tick off_p off_n res vs_cal vs_high code_force
 + code_in4 code_in3 code_in2 code_in1 code_in0
-+ run half cal_done code4 code3 code2 code1 code0
++ sense run half cal_done code4 code3 code2 code1 code0
 + timer_code4 timer_code3 timer_code2 timer_code1 timer_code0
 + en_sa1 en_sa2 en_sb1 en_sb2 en_sc1 en_sc2
 
@@ -32,11 +32,11 @@ xin_ci0   code_in0   gnd gnd vdd18 vdd18 b_ci0   sky130_fd_sc_hd__buf_1
 aadc [b_rst b_tick b_offp b_offn b_res b_cal b_high b_force b_ci4 b_ci3 b_ci2 b_ci1 b_ci0]
 + [d_rst d_tick d_offp d_offn d_res d_cal d_high d_force d_ci4 d_ci3 d_ci2 d_ci1 d_ci0] sf_logic_in
 acosim [d_rst d_tick d_offp d_offn d_res d_cal d_high d_force d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
-+ [d_run d_half d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0
++ [d_sense d_run d_half d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_sa1 d_sa2 d_sb1 d_sb2 d_sc1 d_sc2] sf_ctrl_cosim
-adac [d_run d_half d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0
+adac [d_sense d_run d_half d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0
 + d_sa1 d_sa2 d_sb1 d_sb2 d_sc1 d_sc2]
-+ [a_run a_half a_done a_c4 a_c3 a_c2 a_c1 a_c0 a_t4 a_t3 a_t2 a_t1 a_t0
++ [a_sense a_run a_half a_done a_c4 a_c3 a_c2 a_c1 a_c0 a_t4 a_t3 a_t2 a_t1 a_t0
 + a_sa1 a_sa2 a_sb1 a_sb2 a_sc1 a_sc2] sf_logic_out
 
 .model sf_logic_in  adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
@@ -44,6 +44,7 @@ adac [d_run d_half d_done d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0
 .model sf_ctrl_cosim d_cosim simulation="$ROOT/build/cosim/sf_ctrl_shell.so"
 
 * ---------------------------------------------------------------- output cells
+xout_sens a_sense gnd gnd vdd18 vdd18 sense   sky130_fd_sc_hd__buf_2
 xout_run  a_run  gnd gnd vdd18 vdd18 run      sky130_fd_sc_hd__buf_2
 xout_half a_half gnd gnd vdd18 vdd18 half     sky130_fd_sc_hd__buf_2
 xout_done a_done gnd gnd vdd18 vdd18 cal_done sky130_fd_sc_hd__buf_2

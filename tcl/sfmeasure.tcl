@@ -7,7 +7,8 @@ package provide sfmeasure 1.0
 
 namespace eval sfm {
     namespace export read_table column flips flip_efficiency worst_efficiency \
-        charge mean_value crossings reverse_charge half_cycle_charge
+        charge mean_value crossings reverse_charge half_cycle_charge \
+        high_windows late_flips flip_charge
 }
 
 # ---------------------------------------------------------------- table input
@@ -283,4 +284,75 @@ proc sfm::reverse_charge {time current off threshold t_begin t_flip_end expected
 # Charge a half-cycle of the source delivers into VS once VPN has risen by dv.
 proc sfm::half_cycle_charge {ip frequency cp dv} {
     expr {2.0 * $ip / (2.0 * acos(-1) * $frequency) - $cp * $dv}
+}
+
+# ---------------------------------------------------------------- start-up
+# Intervals in which a logic signal stays above threshold, each as a list
+# of its rise and fall. A waveform that ends high is cut short.
+proc sfm::high_windows {time values threshold} {
+    if {[llength $time] != [llength $values]} {
+        error "sfm: columns of unequal length"
+    }
+    set windows {}
+    set rise {}
+    foreach t $time v $values {
+        if {$v > $threshold && $rise eq {}} {
+            set rise $t
+        } elseif {$v <= $threshold && $rise ne {}} {
+            lappend windows [list $rise $t]
+            set rise {}
+        }
+    }
+    if {$rise ne {}} {
+        error "sfm: waveform ends with the signal high since $rise s"
+    }
+    return $windows
+}
+
+# Flips in the half-cycles `first` to `last` after the first flip's own.
+# A flip comes just before a zero of the source current, and those fall on
+# multiples of the half period, so a flip's half-cycle is its start over the
+# half period, rounded. The waveform must reach past the last half-cycle's
+# zero by `margin`.
+proc sfm::late_flips {flips half_period first last t_end margin} {
+    if {[llength $flips] == 0} {
+        error "sfm: no flip to count from"
+    }
+    if {$first < 1 || $last < $first} {
+        error "sfm: half-cycles $first to $last"
+    }
+    set origin [expr {round([dict get [lindex $flips 0] start] / $half_period)}]
+    if {$t_end < ($origin + $last) * $half_period + $margin} {
+        error "sfm: waveform ends at $t_end s, before half-cycle $last after the first flip"
+    }
+    set late {}
+    foreach flip $flips {
+        set index [expr {round([dict get $flip start] / $half_period) - $origin}]
+        if {$index >= $first && $index <= $last} {
+            lappend late $flip
+        }
+    }
+    return $late
+}
+
+# Charge drawn from VS over the window of run that holds each flip: the
+# wait, the steps and the blanking. Returns one charge a flip.
+proc sfm::flip_charge {time current windows flips} {
+    set charges {}
+    foreach flip $flips {
+        set start [dict get $flip start]
+        set found {}
+        foreach window $windows {
+            lassign $window rise fall
+            if {$rise <= $start && $start < $fall} {
+                set found $window
+                break
+            }
+        }
+        if {$found eq {}} {
+            error "sfm: no run window holds the flip at $start s"
+        }
+        lappend charges [lindex [sfm::charge $time $current {*}$found] 0]
+    }
+    return $charges
 }

@@ -250,4 +250,53 @@ test half-cycle-charge {2 Ip / omega less CP dV} -body {
     near [sfm::half_cycle_charge 40e-6 50 32e-9 1.4] [expr {[half_charge] - 32e-9 * 1.4}] 1e-15
 } -result 1
 
+# ---------------------------------------------------------------- start-up
+test high-windows-known {two pulses give their rise and fall} -body {
+    sfm::high_windows {0 1 2 3 4 5 6} {0 1.8 1.8 0 1.8 0 0} 0.9
+} -result {{1 3} {4 5}}
+
+test high-windows-cut {a waveform that ends high fails} -body {
+    sfm::high_windows {0 1 2} {0 1.8 1.8} 0.9
+} -returnCodes error -match glob -result {*ends with the signal high*}
+
+test high-windows-unequal {columns of unequal length fail} -body {
+    sfm::high_windows {0 1 2} {0 1.8} 0.9
+} -returnCodes error -match glob -result {*unequal length*}
+
+proc flip_at {t} {
+    dict create start $t end [expr {$t + 20e-6}] before 2.0 after -1.4
+}
+
+test late-flips-count {flips in half-cycles 2 to 5 after the first, one missed} -body {
+    set flips [list [flip_at 0.02985] [flip_at 0.03985] [flip_at 0.04985] [flip_at 0.06985] [flip_at 0.07985]]
+    set late [sfm::late_flips $flips 0.01 2 5 0.0805 0.5e-3]
+    lmap flip $late {format %.5f [dict get $flip start]}
+} -result {0.04985 0.06985 0.07985}
+
+test late-flips-order {the first flip sets the origin whichever flips follow} -body {
+    set early [sfm::late_flips [list [flip_at 0.01985] [flip_at 0.03985]] 0.01 2 5 0.071 0.5e-3]
+    set later [sfm::late_flips [list [flip_at 0.02985] [flip_at 0.03985]] 0.01 2 5 0.0805 0.5e-3]
+    list [llength $early] [llength $later]
+} -result {1 0}
+
+test late-flips-short {a waveform that stops before the last half-cycle fails} -body {
+    sfm::late_flips [list [flip_at 0.02985]] 0.01 2 5 0.0790 0.5e-3
+} -returnCodes error -match glob -result {*before half-cycle 5*}
+
+test late-flips-none {no flip to count from fails} -body {
+    sfm::late_flips {} 0.01 2 5 0.1 0.5e-3
+} -returnCodes error -match glob -result {*no flip*}
+
+test flip-charge-known {each flip takes the charge of its own run window, 0.15 and 0.45 nC} -body {
+    set time    {0 1e-4 2e-4 3e-4 1e-3 1.1e-3 1.2e-3 1.3e-3}
+    set current {0 1e-6 1e-6 0 0 3e-6 3e-6 0}
+    set windows [sfm::high_windows $time {0 1.8 1.8 0 0 1.8 1.8 0} 0.9]
+    set charges [sfm::flip_charge $time $current $windows [list [flip_at 1.5e-4] [flip_at 1.15e-3]]]
+    list [near [lindex $charges 0] 1.5e-10 1e-16] [near [lindex $charges 1] 4.5e-10 1e-16]
+} -result {1 1}
+
+test flip-charge-outside {a flip outside every run window fails} -body {
+    sfm::flip_charge {0 1 2} {0 1 0} {{0 1}} [list [flip_at 1.5]]
+} -returnCodes error -match glob -result {*no run window*}
+
 cleanupTests

@@ -16,7 +16,7 @@ module sf_ctrl_reset_tb;
   logic       vs_high = 1'b0;
   logic       code_force = 1'b0;
   logic [4:0] code_in = 5'd0;
-  logic       run, half, cal_done;
+  logic       run, sense, half, cal_done;
   logic [4:0] code, timer_code;
   logic       en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2;
 
@@ -24,8 +24,8 @@ module sf_ctrl_reset_tb;
 
   // Every register starts unknown in Icarus; reset alone must define the
   // outputs, with the clocks still.
-  logic [23:0] outputs;
-  assign outputs = {run, half, cal_done, code, timer_code,
+  logic [24:0] outputs;
+  assign outputs = {run, sense, half, cal_done, code, timer_code,
                     en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2};
 
   int unknown;

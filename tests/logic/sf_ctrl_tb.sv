@@ -16,7 +16,7 @@ module sf_ctrl_tb;
   logic       vs_high = 1'b0;
   logic       code_force = 1'b0;
   logic [4:0] code_in = 5'd0;
-  logic       run, half, cal_done;
+  logic       run, sense, half, cal_done;
   logic [4:0] code;
   logic [4:0] timer_code;
   logic       en_sa1, en_sa2, en_sb1, en_sb2, en_sc1, en_sc2;

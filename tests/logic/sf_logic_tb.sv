@@ -450,6 +450,29 @@ module sf_logic_tb;
     end
     close_case("turn_on_glitch");
 
+    // Reset released while the P side conducts: the side counts as turned
+    // on, so this half-cycle's turn-off still gives its falling flip.
+    code_force = 1'b1;
+    code_in    = best_47[4:0];
+    start_board(47e-6, 10.0, 4.0);
+    wait_flip(arrived);
+    wait_run_low(t_low);
+    wait (off_p === 1'b1);
+    #(0.5e-3 / NS);
+    rst_n = 1'b0;
+    #(10e-6 / NS);
+    check("P side conducts at release", off_p === 1'b1);
+    rst_n = 1'b1;
+    t_edge = now();
+    count_before = model.flip_count;
+    wait_flip(arrived);
+    if (arrived) begin
+      check($sformatf("falling flip in the same half-cycle, %0.6f s after release", model.step_start[0] - t_edge),
+            model.flip_count == count_before + 1 && model.flip_falling && model.step_start[0] - t_edge < 10e-3);
+      check_flip(1'b1);
+    end
+    close_case("reset_while_conducting");
+
     check("no illegal switch set in the model", model.illegal_configs == 0);
     close_case("model_switch_sets");
 

@@ -72,9 +72,9 @@ xtop vs_ip 0 pz_p pz_n lx_a lx_b cb_p cb_n force ci4 ci3 ci2 ci1 ci0
 set num_threads=1
 set xtrtol=7
 save v(vs) v(pz_p) v(pz_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2) v(xtop.xmat.xdrv_sa1_x) v(xtop.xmat.xdrv_sa1_xb) v(xtop.rst_n) v(xtop.por_n) v(vdd18) v(xtop.run) i(vip)
-* The first flip comes at the zero of 30 or 40 ms, after the forced
-* latches are released; the run goes on for five half-cycles after it.
-tran 10n 91m 0 20u
+* The forced latches are released at 25 ms, so the first flip ends the
+* half-cycle up to 30 ms, and the run goes on for five half-cycles after it.
+tran 10n 81.2m 0 20u
 let vpn = v(pz_p) - v(pz_n)
 let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)
 meas tran vs_top max v(vs)

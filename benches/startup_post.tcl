@@ -15,7 +15,7 @@ if {[llength $flips] == 0} {
 puts "first_flip_ms = [format %.3f [expr {1e3 * [dict get [lindex $flips 0] start]}]]"
 
 # flips in the last four of the five half-cycles after the first
-set late [sfm::late_flips $flips 10e-3 2 5 [lindex $time end] 0.5e-3]
+set late [sfm::late_flips $flips 10e-3 2 5 [lindex $time end] 1e-3]
 puts "late_flips = [llength $late]"
 
 # charge drawn from VS by each flip, its wait and its blanking

@@ -310,29 +310,33 @@ proc sfm::high_windows {time values threshold} {
 }
 
 # Flips in the half-cycles `first` to `last` after the first flip's own.
-# A flip comes just before a zero of the source current, and those fall on
-# multiples of the half period, so a flip's half-cycle is its start over the
-# half period, rounded. The waveform must reach past the last half-cycle's
-# zero by `margin`.
-proc sfm::late_flips {flips half_period first last t_end margin} {
+# A half-cycle ends at a zero of the source current, on a multiple of the
+# half period, and its flip starts just before that zero, or up to `late`
+# after it where the turn-off or the timer's wait is slow. The waveform must
+# reach past the last half-cycle's zero by `late`.
+proc sfm::late_flips {flips half_period first last t_end late} {
     if {[llength $flips] == 0} {
         error "sfm: no flip to count from"
     }
     if {$first < 1 || $last < $first} {
         error "sfm: half-cycles $first to $last"
     }
-    set origin [expr {round([dict get [lindex $flips 0] start] / $half_period)}]
-    if {$t_end < ($origin + $last) * $half_period + $margin} {
+    set origin [sfm::half_cycle_of [dict get [lindex $flips 0] start] $half_period $late]
+    if {$t_end < ($origin + $last) * $half_period + $late} {
         error "sfm: waveform ends at $t_end s, before half-cycle $last after the first flip"
     }
-    set late {}
+    set result {}
     foreach flip $flips {
-        set index [expr {round([dict get $flip start] / $half_period) - $origin}]
+        set index [expr {[sfm::half_cycle_of [dict get $flip start] $half_period $late] - $origin}]
         if {$index >= $first && $index <= $last} {
-            lappend late $flip
+            lappend result $flip
         }
     }
-    return $late
+    return $result
+}
+
+proc sfm::half_cycle_of {t half_period late} {
+    expr {int(ceil(($t - $late) / $half_period))}
 }
 
 # Charge drawn from VS over the window of run that holds each flip: the

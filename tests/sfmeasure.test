@@ -267,15 +267,15 @@ proc flip_at {t} {
     dict create start $t end [expr {$t + 20e-6}] before 2.0 after -1.4
 }
 
-test late-flips-count {flips in half-cycles 2 to 5 after the first, one missed} -body {
-    set flips [list [flip_at 0.02985] [flip_at 0.03985] [flip_at 0.04985] [flip_at 0.06985] [flip_at 0.07985]]
-    set late [sfm::late_flips $flips 0.01 2 5 0.0805 0.5e-3]
+test late-flips-count {flips in half-cycles 2 to 5 after the first, one missed, one late} -body {
+    set flips [list [flip_at 0.02690] [flip_at 0.03985] [flip_at 0.04985] [flip_at 0.07002] [flip_at 0.07985]]
+    set late [sfm::late_flips $flips 0.01 2 5 0.0815 1e-3]
     lmap flip $late {format %.5f [dict get $flip start]}
-} -result {0.04985 0.06985 0.07985}
+} -result {0.04985 0.07002 0.07985}
 
 test late-flips-order {the first flip sets the origin whichever flips follow} -body {
-    set early [sfm::late_flips [list [flip_at 0.01985] [flip_at 0.03985]] 0.01 2 5 0.071 0.5e-3]
-    set later [sfm::late_flips [list [flip_at 0.02985] [flip_at 0.03985]] 0.01 2 5 0.0805 0.5e-3]
+    set early [sfm::late_flips [list [flip_at 0.01985] [flip_at 0.03985]] 0.01 2 5 0.0715 1e-3]
+    set later [sfm::late_flips [list [flip_at 0.02985] [flip_at 0.03985]] 0.01 2 5 0.0815 1e-3]
     list [llength $early] [llength $later]
 } -result {1 0}
 

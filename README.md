@@ -42,7 +42,9 @@ The active rectifier charges CS through two pass PMOS, each switched by a self-b
 common-gate comparator that compares its transducer terminal with VS. The comparator turns the
 switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
 logic. A side is armed only if its switch still conducts one timer period (about 18 us at code
-0) after it turned on, so a glitch at turn-on starts no flip. The logic then runs the timer: the
+0) after it turned on, so a glitch at turn-on starts no flip. A side that already conducts when
+reset releases is taken as turned on at that moment, because at low VS on a small CS the POR can
+fall and rise within one half-cycle. The logic then runs the timer: the
 first period is a wait, and the next three are the steps A, Z and B of a falling flip (B, Z
 and A of a rising one), separated by the timer's tick, which keeps every switch open for 50 to
 200 ns. Ten periods of blanking at the timer's longest
@@ -51,7 +53,9 @@ code follow, during which both comparators are ignored.
 At start-up the logic searches the 5-bit code from 10000, one decision a flip at the end of the
 flip's first step, where the inductor current started from zero. The residual comparator reads
 the sign of the current through the grounded CB switch at that instant: current still flowing
-forward means the step was short and the code must come down. A half-unit timer cell is off
+forward means the step was short and the code must come down. The comparator is biased only
+for the wait and the first step of a search flip (the logic's sense output), and draws nothing
+at other times. A half-unit timer cell is off
 during the search and on afterwards, so the search settles on the nearest code. The search runs
 whatever VS is and once more when VS rises past vs_cal. code_force holds the code at code_in.
 
@@ -98,7 +102,7 @@ The whole-interface benches are listed below.
 | harvest | 47 uH: calibration from reset with CB empty; CB balance from restarts of a falling and a rising flip; three measured flips from that balance, judged for CB drift over a full cycle; power into VS held at 4.0 V over one cycle against eight held loads of the diode-NMOS bridge in the same run |
 | sweep33, sweep500 | calibration from reset, then the calibrated code and its neighbours, each from restarts 1 ms before a rising and a falling turn-off at 0.55 and 0.63 of VS, judged at its own CB balance; the search walks on while the best code lies at an edge (at most three more); a flip during which the IP delivers more than 1 nC into VS is one in which the rectifier conducted, and its code is refused |
 | cal_low_vs | calibration at 500 uH with VS held at 2.5 V, below vs_cal |
-| startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, through the first triple flips that turn the sign of VPN |
+| startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, then on for five half-cycles after the first triple flip: the triple flips that turn the sign of VPN, those in the last four of the five half-cycles, and the charge each flip draws from VS over its wait, steps and blanking |
 | reverse | calibration from reset at the corner's supply (4.0 V where that is higher), then one half-cycle and its flip at the calibrated code, with the charge drawn back from CS counted from the first reversal of the pass-switch current before the comparator's turn-off edge to the end of the flip |
 | quiescent | mean current from VS at 2.5 V with the transducer still |
 | matrix_flip | the matrix alone (configuration sf_matrix): a falling and a rising triple flip at 47 uH from 1.8 V kit buffers with real edges, CB at its balance, at VS 4.0 V and at each corner's own supply |

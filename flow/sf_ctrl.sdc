@@ -61,3 +61,9 @@ set_false_path -from $straps
 # before the next step starts on the falling edge of tick.
 set_output_delay -clock tick -clock_fall -max 10.0 [all_outputs]
 set_output_delay -clock tick -clock_fall -min 0.0  [all_outputs]
+
+# sense biases the residual comparator from the start of a search flip's
+# wait, a whole timer period before the comparator is read, so it is held to
+# the next rising edge of tick rather than to the dead time.
+set_output_delay -clock tick -max 10.0 [get_ports sense]
+set_output_delay -clock tick -min 0.0  [get_ports sense]

@@ -566,3 +566,37 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    check as "check failed:", and the patched copy then gives failures = 5
    and a missed logic_bench row (signoff sim of the logic bench on a
    patched copy); the next whole run (657a070) counted the fault as caught.
+
+8. Edges of the operating range
+===============================
+
+8.1 Start-up stopped flipping after a POR cycle
+   In the start-up run at ss_cold the first triple flip came at 30.0 ms
+   with CB empty and drew 1.9 nC from the 10 nF store, VS fell to the POR's
+   fall point 3 ms later, and rst_n rose again at VS 1.88 V while the pass
+   switch already conducted. The logic armed a side only on a turn-on
+   edge, so no flip followed in any later half-cycle (startup, ss_cold, in
+   the review of the whole run on 550379d). Fix: a side that conducts when
+   reset releases asks for its qualifying period at once, as if its
+   turn-on edge had come (logic case reset_while_conducting, which fails
+   on the old logic), and the residual comparator is enabled only for a
+   search flip's wait and first step. The longer start-up run then made
+   seven flips, all four of the late half-cycles among them (startup,
+   ss_cold, scratch run on 90c47cb).
+
+8.2 A flip drew more than 0.5 nC at VS 2.0 V
+   With the residual comparator off outside the search, a flip still drew
+   0.48 to 0.53 nC from VS at 1.94 V: 0.03 nC in the wait, 0.14 nC in the
+   steps and 0.33 to 0.36 nC in the 240 to 257 us of blanking, where the
+   flip timer runs ten periods at code 0 and its comparator draws about
+   1.4 uA through vdd18 (startup, ss_cold, scratch run on 90c47cb, split
+   by the run windows of the same waveform).
+
+8.3 The sense output timed against the dead time
+   The flow's first run with the sense output gave -461 ns of setup slack
+   at both corners: sense depends on vs_cal through the recalibration
+   request, and every output was held to settle within the 50 ns dead
+   time after tick falls (make logic-flow on 90c47cb). sense is read a
+   whole timer period after it rises, so the constraints now hold it to
+   the next rising edge of tick, and the slack is 33.9 ns slow and 37.7 ns
+   fast (make logic-flow on the next commit).

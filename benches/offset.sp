@@ -25,17 +25,17 @@ crect_gate  rect_gate 0           60f
 
 * ---------------------------------------------------------------- sources
 * A slow triangle of +-20 mV about ground, the common mode of a grounded
-* switch terminal; the trip points up and down are averaged.
+* switch terminal; the trip points up and down are averaged. sf_rescmp
+* leaves ib_res open.
 vres_vdd18  res_vdd18  0          1.8
 vres_vs     res_vs     0          {vdd}
 vres_en     res_en     0          pwl(0 0 2u 0 2.001u 1.8)
-ires_bias   res_ib     0          10n
 vres_ramp   res_ramp   0          pwl(0 -20m 100u -20m 500u 20m 900u -20m)
 rres_inp    res_ramp   res_inp    500
 rres_inn    0          res_inn    500
 
 * ---------------------------------------------------------------- comparator
-xres_cmp    res_vs res_vdd18 0 res_ib res_en res_inp res_inn res_out  sf_rescmp
+xres_cmp    res_vs res_vdd18 0 0 res_en res_inp res_inn res_out  sf_rescmp
 cres_out    res_out 0             5f
 
 .control

@@ -375,9 +375,14 @@ set sense {
     sc1 {{MSSP_A cb_n sns_p} {MSSN_A pz_n sns_n}}
 }
 
+# The sense gates of each pair are bootstrapped over the power switch's
+# source by a bootstrap of their own, placed in the column's empty boot slot.
+set sense_boot {sc2 {xboot_sns_b g_sns_b} sc1 {xboot_sns_a g_sns_a}}
+
 set x_first [expr {[lindex [dict get $cell_size sf_por] 0] + 4.0}]
 set y_gnd    12.5
 set y_gate   13.5
+set y_sense  14.5
 set y_sns_p -14.5
 set y_sns_n -15.5
 set upper {0.8 9.6}
@@ -415,9 +420,14 @@ foreach column $columns {
     via1 $xr $yr {0.03 0.03 0.03 0.03}
     rise $xr [expr {$yr + 0.26}] $y_gnd
 
-    # sense switches beside it, same orientation
+    # sense switches beside it, same orientation, their gates on a track of
+    # their own that runs to the spine
     if {[dict exists $sense $name]} {
         set xs [expr {[dict get $shape cx] + [dict get $shape hw] + 4.0}]
+        lassign [dict get $sense_boot $name] boot_name sense_gate
+        set x_spine [expr {[shift sf_drv $x0] + $body_width + 1.0}]
+        track $y_sense [expr {$xs - 1.0}] [expr {$x_spine + 7.5}]
+        anchor $sense_gate [expr {$xs - 0.5}] $y_sense
         foreach pair [dict get $sense $name] {
             lassign $pair sname snet output
             set s [device $sname nfet_g5v0d10v5 10 0.5 1 $xs 0 viagl 100]
@@ -425,7 +435,7 @@ foreach column $columns {
             set pad [dict get $s pad_bottom]
             rect metal1 [expr {$xg - 0.13}] $pad [expr {$xg + 0.13}] 11.8
             via1 $xg 11.5
-            rise $xg 11.76 $y_gate
+            rise $xg 11.76 $y_sense
             lassign [dict get $s columns] xd xo
             set band [expr {$snet eq $source ? $upper : $lower}]
             set y1 [expr {max([lindex $band 0], -4.8)}]
@@ -533,6 +543,19 @@ foreach column $columns {
         drop [expr {$xs + 1}] [list [dict get $bus_y gnd] $y_gndd [port_y sf_boot $y_boot gnd] $y_gnd]
         drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on]]
         drop [expr {$xs + 7}] [list [port_y sf_boot $y_boot g] $y_gate]
+        set y_s [port_y sf_boot $y_boot s]
+        vline [expr {$xs + 8.5}] [expr {$y_s + 0.5}] 4.5 1.0 metal4
+        via3 [expr {$xs + 8.5}] $y_s
+        via3 [expr {$xs + 8.5}] 5.0
+    } elseif {[dict exists $sense_boot $name]} {
+        # the driver turns the power switch and the sense bootstrap on
+        lassign [dict get $sense_boot $name] boot_name sense_gate
+        place sf_boot $x0 $y_boot
+        anchor_cell sf_boot $boot_name $x0 $y_boot {off gd bb z bt}
+        drop $xs [list [dict get $bus_y vs] $y_vs [port_y sf_boot $y_boot vs]]
+        drop [expr {$xs + 1}] [list [dict get $bus_y gnd] $y_gndd [port_y sf_boot $y_boot gnd] $y_gnd]
+        drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on] $y_gate]
+        drop [expr {$xs + 7}] [list [port_y sf_boot $y_boot g] $y_sense]
         set y_s [port_y sf_boot $y_boot s]
         vline [expr {$xs + 8.5}] [expr {$y_s + 0.5}] 4.5 1.0 metal4
         via3 [expr {$xs + 8.5}] $y_s

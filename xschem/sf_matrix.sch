@@ -245,7 +245,8 @@ N 9060 -30 9060 -200 {lab=pz_p}
 N 11160 -200 11160 140 {lab=pz_p}
 N -200 -200 1270 -200 {lab=pz_p}
 N 1270 -200 9060 -200 {lab=pz_p}
-N 9060 -200 10540 -200 {lab=pz_p}
+N 9060 -200 9670 -200 {lab=pz_p}
+N 9670 -200 10540 -200 {lab=pz_p}
 N 10540 -200 11160 -200 {lab=pz_p}
 N 1760 140 7560 140 {lab=pz_p}
 N 7560 140 11160 140 {lab=pz_p}
@@ -271,7 +272,8 @@ N 8760 -30 8760 -300 {lab=pz_n}
 N 11180 -300 11180 160 {lab=pz_n}
 N -200 -300 2670 -300 {lab=pz_n}
 N 2670 -300 8760 -300 {lab=pz_n}
-N 8760 -300 10840 -300 {lab=pz_n}
+N 8760 -300 9270 -300 {lab=pz_n}
+N 9270 -300 10840 -300 {lab=pz_n}
 N 10840 -300 11180 -300 {lab=pz_n}
 N 3160 160 5560 160 {lab=pz_n}
 N 5560 160 6560 160 {lab=pz_n}
@@ -311,13 +313,12 @@ N 6050 40 6050 -480 {lab=en_sc1}
 N -200 -480 6050 -480 {lab=en_sc1}
 N 6340 -60 6340 -500 {lab=g_sc1}
 N 6520 0 6520 -500 {lab=g_sc1}
-N 8120 0 8120 -500 {lab=g_sc1}
-N 8720 0 8720 -500 {lab=g_sc1}
+N 8120 0 8120 -580 {lab=g_sns_a}
+N 8720 0 8720 -580 {lab=g_sns_a}
 N -200 -500 6340 -500 {lab=g_sc1}
 N 6340 -500 6520 -500 {lab=g_sc1}
 N 6520 -500 6840 -500 {lab=g_sc1}
-N 6840 -500 8120 -500 {lab=g_sc1}
-N 8120 -500 8720 -500 {lab=g_sc1}
+N 6840 -500 9260 -500 {lab=g_sc1}
 N 6560 -30 6560 -520 {lab=cb_n}
 N 7560 -30 7560 -520 {lab=cb_n}
 N 8160 -30 8160 -520 {lab=cb_n}
@@ -330,13 +331,12 @@ N 7050 40 7050 -540 {lab=en_sc2}
 N -200 -540 7050 -540 {lab=en_sc2}
 N 7340 -60 7340 -560 {lab=g_sc2}
 N 7520 0 7520 -560 {lab=g_sc2}
-N 8420 0 8420 -560 {lab=g_sc2}
-N 9020 0 9020 -560 {lab=g_sc2}
+N 8420 0 8420 -600 {lab=g_sns_b}
+N 9020 0 9020 -600 {lab=g_sns_b}
 N -200 -560 7340 -560 {lab=g_sc2}
 N 7340 -560 7520 -560 {lab=g_sc2}
 N 7520 -560 7840 -560 {lab=g_sc2}
-N 7840 -560 8420 -560 {lab=g_sc2}
-N 8420 -560 9020 -560 {lab=g_sc2}
+N 7840 -560 9660 -560 {lab=g_sc2}
 N 8160 30 8160 200 {lab=sns_p}
 N 8460 30 8460 200 {lab=sns_p}
 N -200 200 8160 200 {lab=sns_p}
@@ -345,6 +345,33 @@ N 8760 30 8760 220 {lab=sns_n}
 N 9060 30 9060 220 {lab=sns_n}
 N -200 220 8760 220 {lab=sns_n}
 N 8760 220 9060 220 {lab=sns_n}
+N 9300 -20 9260 -20 {lab=g_sc1}
+N 9260 -20 9260 -500 {lab=g_sc1}
+N 9300 0 9270 0 {lab=pz_n}
+N 9270 0 9270 -300 {lab=pz_n}
+N 9500 -60 9520 -60 {lab=g_sns_a}
+N 9520 -60 9520 -580 {lab=g_sns_a}
+N 8120 -580 8720 -580 {lab=g_sns_a}
+N 8720 -580 9520 -580 {lab=g_sns_a}
+N 9700 -20 9660 -20 {lab=g_sc2}
+N 9660 -20 9660 -560 {lab=g_sc2}
+N 9700 0 9670 0 {lab=pz_p}
+N 9670 0 9670 -200 {lab=pz_p}
+N 9900 -60 9920 -60 {lab=g_sns_b}
+N 9920 -60 9920 -600 {lab=g_sns_b}
+N 8420 -600 9020 -600 {lab=g_sns_b}
+N 9020 -600 9920 -600 {lab=g_sns_b}
+C {xschem/sf_boot.sym} 9400 0 0 0 {name=xboot_sns_a}
+C {devices/lab_pin.sym} 9300 -60 0 0 {name=l70 lab=vs}
+C {devices/lab_pin.sym} 9300 -40 0 0 {name=l71 lab=gnd}
+T {drives the A sense gates
+about 0.86 VS over pz_n} 9330 40 0 0 0.15 0.15 {}
+C {xschem/sf_boot.sym} 9800 0 0 0 {name=xboot_sns_b}
+C {devices/lab_pin.sym} 9700 -60 0 0 {name=l72 lab=vs}
+C {devices/lab_pin.sym} 9700 -40 0 0 {name=l73 lab=gnd}
+T {the same over pz_p} 9730 40 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 8120 -580 0 0 {name=l74 lab=g_sns_a}
+C {devices/lab_pin.sym} 8420 -600 0 0 {name=l75 lab=g_sns_b}
 C {devices/iopin.sym} -400 -540 0 0 {name=p1 lab=vs}
 C {devices/iopin.sym} -400 -520 0 0 {name=p2 lab=vdd18}
 C {devices/iopin.sym} -400 -500 0 0 {name=p3 lab=gnd}

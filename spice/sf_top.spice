@@ -12,7 +12,7 @@
 
 * ---------------------------------------------------------------- bias and supply
 xref  vs gnd ib_tmr ib_res ib_reg sf_ref
-xreg  vs gnd ib_reg vdd18 rst_n por_n vs_cal vs_high sf_vreg
+xreg  vs gnd ib_reg vdd18 rst_n por_n vs_cal vs_high run sf_vreg
 
 * ---------------------------------------------------------------- rectifier
 xrect vs gnd pz_p pz_n vdd18 off_p off_n sf_rect

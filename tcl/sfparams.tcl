@@ -607,7 +607,8 @@ xref     vs 0 ib_ref ib_res ib_reg  sf_ref
 vib      ib_tmr ib_ref 0
 "
     if {$logic eq "vreg"} {
-        append text "xreg     vs 0 ib_reg vdd18 rst_n por_n vs_cal vs_high  sf_vreg
+        append text "* run low: the follower's run-time boost stays off in a block run
+xreg     vs 0 ib_reg vdd18 rst_n por_n vs_cal vs_high 0  sf_vreg
 xin_rst  rst_n  0 0 vdd18 vdd18 b_rst   sky130_fd_sc_hd__inv_1
 xin_cal  vs_cal 0 0 vdd18 vdd18 b_cal   sky130_fd_sc_hd__buf_1
 xin_high vs_high 0 0 vdd18 vdd18 b_high sky130_fd_sc_hd__buf_1

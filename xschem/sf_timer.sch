@@ -171,7 +171,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 6080 640 0 0 {name=M31 W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 700 1300 0 0 {name=M32 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 1300 0 0 {name=M32 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -187,7 +187,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 1700 0 0 {name=M35 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 1300 0 0 {name=M36 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 300 1300 0 0 {name=M36 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -195,15 +195,15 @@ C {sky130_fd_pr/nfet_01v8.sym} 300 1700 0 0 {name=M37 W=0.42 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2040 1300 0 0 {name=M38 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 1300 0 0 {name=M38 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2040 1420 0 0 {name=M39 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 1420 0 0 {name=M39 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2040 1540 0 0 {name=M40 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2040 1540 0 0 {name=M40 W=1.26 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -219,11 +219,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 2040 1700 0 0 {name=M43 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 1300 0 0 {name=M44 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1300 0 0 {name=M44 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1400 1420 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1420 0 0 {name=M45 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -235,7 +235,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1560 1700 0 0 {name=M47 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 5040 1300 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5040 1300 0 0 {name=M48 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,7 +251,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 5200 1700 0 0 {name=M51 W=0.42 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2940 1300 0 0 {name=M52 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2940 1300 0 0 {name=M52 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -269,11 +269,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po_0p35.sym} 3500 1530 0 0 {name=R11 L=115 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3720 1700 0 0 {name=C2 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3980 1300 0 0 {name=M56 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3980 1300 0 0 {name=M56 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 3980 1420 0 0 {name=M57 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3980 1420 0 0 {name=M57 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -285,7 +285,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3980 1700 0 0 {name=M65 W=0.5 L=0.15 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 4180 1390 0 0 {name=M66 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 4180 1390 0 0 {name=M66 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -303,6 +303,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 1700 0 0 {name=C4 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 1700 0 0 {name=C5 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3860 2150 0 0 {name=M68 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3880 2120 0 1 {name=l155 lab=dl}
+C {devices/lab_pin.sym} 3840 2150 0 0 {name=l156 lab=tickb}
+C {devices/lab_pin.sym} 3880 2180 0 1 {name=l157 lab=gnd}
+C {devices/lab_pin.sym} 3880 2150 0 1 {name=l158 lab=gnd}
+T {empties dl while tick is low} 3890 2200 0 0 0.2 0.2 {}
 T {Bias} 100 -120 0 0 0.3 0.3 {}
 T {reference input,
 10 nA} 540 55 0 0 0.2 0.2 {}
@@ -407,11 +416,20 @@ T {dead time RC
 near 130 ns} 3520 1575 0 0 0.2 0.2 {}
 T {dead time RC
 near 130 ns} 3740 1745 0 0 0.2 0.2 {}
+T {Dead time is a one-shot on tick's rising edge:
+M68 empties the RC while tick is low, so dl
+charges only after a full rising edge and the
+reset loop q, tick, dl, dly has no rest point
+half way up vdd18. Latch, Schmitt and the
+gates before M68 use standard-Vt PMOS, which
+keep their gain at vdd18 1.3 V; the PMOS that
+are off between flips stay hvt.} 3300 1900 0 0 0.2 0.2 {}
 T {Schmitt} 4010 1335 0 0 0.2 0.2 {}
 T {Schmitt} 4010 1455 0 0 0.2 0.2 {}
 T {Schmitt} 4010 1615 0 0 0.2 0.2 {}
 T {Schmitt} 4010 1735 0 0 0.2 0.2 {}
-T {hysteresis} 4210 1425 0 0 0.2 0.2 {}
+T {hysteresis, standard Vt:
+kept at vdd18 1.3 V} 4210 1425 0 0 0.2 0.2 {}
 T {hysteresis} 4210 1645 0 0 0.2 0.2 {}
 T {logic} 4570 1335 0 0 0.2 0.2 {}
 T {logic} 4570 1735 0 0 0.2 0.2 {}

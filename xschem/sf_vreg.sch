@@ -16,6 +16,7 @@ C {devices/opin.sym} 2560 -650 0 0 {name=p5 lab=rst_n}
 C {devices/opin.sym} 2060 -320 0 0 {name=p6 lab=por_n}
 C {devices/opin.sym} 460 640 0 0 {name=p7 lab=vs_cal}
 C {devices/opin.sym} 460 940 0 0 {name=p8 lab=vs_high}
+C {devices/ipin.sym} 3000 -300 0 0 {name=p9 lab=run}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -600 -920 0 0 {name=M1 W=80 L=20 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -295,6 +296,112 @@ would slew on 10 nA alone} 650 -800 0 0 0.2 0.2 {}
 T {copy of R1, about 10 MOhm,
 0.1 to 0.2 uA at VS 2 V} 650 -700 0 0 0.2 0.2 {}
 T {off once running} 650 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -900 0 0 {name=Mls_p W=9 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3120 -870 0 1 {name=lb200 lab=boost_b}
+C {devices/lab_pin.sym} 3080 -900 0 0 {name=lb201 lab=ib_reg}
+C {devices/lab_pin.sym} 3120 -930 0 1 {name=lb202 lab=vs}
+C {devices/lab_pin.sym} 3120 -900 0 1 {name=lb203 lab=vs}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 -700 0 0 {name=Mls_n W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3120 -730 0 1 {name=lb204 lab=boost_b}
+C {devices/lab_pin.sym} 3080 -700 0 0 {name=lb205 lab=run}
+C {devices/lab_pin.sym} 3120 -670 0 1 {name=lb206 lab=gnd}
+C {devices/lab_pin.sym} 3120 -700 0 1 {name=lb207 lab=gnd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 -900 0 0 {name=Mbi_p W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 -870 0 1 {name=lb208 lab=bnor}
+C {devices/lab_pin.sym} 3380 -900 0 0 {name=lb209 lab=boost_b}
+C {devices/lab_pin.sym} 3420 -930 0 1 {name=lb210 lab=vs}
+C {devices/lab_pin.sym} 3420 -900 0 1 {name=lb211 lab=vs}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -700 0 0 {name=Mbi_n W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 -730 0 1 {name=lb212 lab=boost}
+C {devices/lab_pin.sym} 3380 -700 0 0 {name=lb213 lab=boost_b}
+C {devices/lab_pin.sym} 3420 -670 0 1 {name=lb214 lab=gnd}
+C {devices/lab_pin.sym} 3420 -700 0 1 {name=lb215 lab=gnd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 -800 0 0 {name=Mbi_p2 W=1 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 -830 0 1 {name=lb232 lab=bnor}
+C {devices/lab_pin.sym} 3380 -800 0 0 {name=lb233 lab=por}
+C {devices/lab_pin.sym} 3420 -770 0 1 {name=lb234 lab=boost}
+C {devices/lab_pin.sym} 3420 -800 0 1 {name=lb235 lab=vs}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 -560 0 0 {name=Mbi_n2 W=1 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3420 -590 0 1 {name=lb236 lab=boost}
+C {devices/lab_pin.sym} 3380 -560 0 0 {name=lb237 lab=por}
+C {devices/lab_pin.sym} 3420 -530 0 1 {name=lb238 lab=gnd}
+C {devices/lab_pin.sym} 3420 -560 0 1 {name=lb239 lab=gnd}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 3700 -900 0 0 {name=M4b W=40 L=1 nf=2 mult=2 model=nfet_05v0_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3720 -930 0 1 {name=lb216 lab=vs}
+C {devices/lab_pin.sym} 3680 -900 0 0 {name=lb217 lab=vg}
+C {devices/lab_pin.sym} 3720 -870 0 1 {name=lb218 lab=fsrc}
+C {devices/lab_pin.sym} 3720 -900 0 1 {name=lb219 lab=gnd}
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 3700 -700 0 0 {name=Mfsw W=40 L=1 nf=2 mult=1 model=nfet_05v0_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 3720 -730 0 1 {name=lb220 lab=fsrc}
+C {devices/lab_pin.sym} 3680 -700 0 0 {name=lb221 lab=boost}
+C {devices/lab_pin.sym} 3720 -670 0 1 {name=lb222 lab=vdd18}
+C {devices/lab_pin.sym} 3720 -700 0 1 {name=lb223 lab=gnd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 -900 0 0 {name=Mbvd W=1 L=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4020 -930 0 1 {name=lb224 lab=vdd18}
+C {devices/lab_pin.sym} 3980 -900 0 0 {name=lb225 lab=nb}
+C {devices/lab_pin.sym} 4020 -870 0 1 {name=lb226 lab=bvd}
+C {devices/lab_pin.sym} 4020 -900 0 1 {name=lb227 lab=gnd}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4000 -700 0 0 {name=Mbvd_sw W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 4020 -730 0 1 {name=lb228 lab=bvd}
+C {devices/lab_pin.sym} 3980 -700 0 0 {name=lb229 lab=run}
+C {devices/lab_pin.sym} 4020 -670 0 1 {name=lb230 lab=gnd}
+C {devices/lab_pin.sym} 4020 -700 0 1 {name=lb231 lab=gnd}
+T {Run-time boost} 2900 -1140 0 0 0.3 0.3 {}
+T {While run is high, M4b joins the follower M4 through
+Mfsw and Mbvd adds eight times M7's bleed. M4b has four
+times M4's W/L at L 1 um, whose lower threshold gives it
+about 20 times M4's current at the same vg, so a timer's
+few uA pull vdd18 down by n Vt ln(1 + IL/20 Ib) instead of
+n Vt ln(1 + IL/Ib): about 0.1 V higher under load. vg does
+not move, so vdd18 does not jump when run falls. Between
+flips Mfsw and the bleed are off and draw nothing; the
+NOR holds the boost off until the POR has released.
+M4b is kept small: its gate loads vg, which ib_reg charges
+at start-up, and delays the POR's release.} 2900 -1100 0 0 0.2 0.2 {}
+T {run from the logic, vdd18 domain} 2900 -340 0 0 0.2 0.2 {}
+T {level shift: pull-up from
+ib_reg, some 30 nA, only
+while run; short and small,
+as its gate loads ib_reg} 3130 -1030 0 0 0.2 0.2 {}
+T {VS-domain NOR: boost held off
+while the POR holds, before
+ib_reg pulls boost_b up} 3430 -1010 0 0 0.2 0.2 {}
+T {second follower, same vg,
+4 x W/L of M4 at L 1 um} 3730 -990 0 0 0.2 0.2 {}
+T {native source switch:
+gate at VS when on} 3730 -650 0 0 0.2 0.2 {}
+T {8 x M7 bleed} 4030 -990 0 0 0.2 0.2 {}
+T {bleed switch} 4030 -650 0 0 0.2 0.2 {}
 N -900 -1000 -580 -1000 {lab=vs}
 N -580 -1000 -280 -1000 {lab=vs}
 N -280 -1000 120 -1000 {lab=vs}

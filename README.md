@@ -31,9 +31,9 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 |---|---|---|
 | Active rectifier | sf_cmp, sf_rectsw, sf_rect | self-biased common-gate comparators, pass PMOS, cross-coupled low side |
 | Switch matrix | sf_matrix, sf_drv, sf_boot | six NMOS switches, the three that pass mid-rail nodes with bootstrapped gates; one level shifter and driver used six times; POR hold-off, sense switches, clamps to VS |
-| Flip timing | sf_timer, sf_rescmp | relaxation timer with a 5-bit current DAC; residual-current comparator |
+| Flip timing | sf_timer, sf_rescmp | relaxation timer with a 5-bit current DAC and a one-shot dead time; residual-current comparator |
 | Reference | sf_ref | weak-inversion beta multiplier with start-up |
-| Logic supply | sf_vreg, sf_vsdet | native NMOS follower, POR, vs_cal and vs_high flags from a divider of VS with hysteresis |
+| Logic supply | sf_vreg, sf_vsdet | native NMOS follower with a second follower joined while run is high, POR, vs_cal and vs_high flags from a divider of VS with hysteresis |
 | Logic | sf_ctrl, sf_logic | sequencer and calibration, run in ngspice through d_cosim and Verilator |
 
 ## 2. Operation
@@ -47,7 +47,8 @@ reset releases is taken as turned on at that moment, because at low VS on a smal
 fall and rise within one half-cycle. The logic then runs the timer: the
 first period is a wait, and the next three are the steps A, Z and B of a falling flip (B, Z
 and A of a rising one), separated by the timer's tick, which keeps every switch open for 50 to
-200 ns. Ten periods of blanking at the timer's longest
+200 ns. The tick is a one-shot started by its own rising edge, so the timer's loop has no rest
+point half way up vdd18. Ten periods of blanking at the timer's longest
 code follow, during which both comparators are ignored.
 
 At start-up the logic searches the 5-bit code from 10000, one decision a flip at the end of the
@@ -101,10 +102,11 @@ The whole-interface benches are listed below.
 |---|---|
 | harvest | 47 uH: calibration from reset with CB empty; CB balance from restarts of a falling and a rising flip; three measured flips from that balance, judged for CB drift over a full cycle; power into VS held at 4.0 V over one cycle against eight held loads of the diode-NMOS bridge in the same run |
 | sweep33, sweep500 | calibration from reset, then the calibrated code and its neighbours, each from restarts 1 ms before a rising and a falling turn-off at 0.55 and 0.63 of VS, judged at its own CB balance; the search walks on while the best code lies at an edge (at most three more); a flip during which the IP delivers more than 1 nC into VS is one in which the rectifier conducted, and its code is refused |
-| cal_low_vs | calibration at 500 uH with VS held at 2.5 V, below vs_cal |
+| cal_low_vs | 500 uH with VS held at 2.0 V, below vs_cal, at every corner: calibration from reset with CB empty, then the calibrated code and its neighbours judged as sweep500 judges them |
 | startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, then on for five half-cycles after the first triple flip: the triple flips that turn the sign of VPN, those in the last four of the five half-cycles, and the charge each flip draws from VS over its wait, steps and blanking |
 | reverse | calibration from reset at the corner's supply (4.0 V where that is higher), then one half-cycle and its flip at the calibrated code, with the charge drawn back from CS counted from the first reversal of the pass-switch current before the comparator's turn-off edge to the end of the flip |
 | quiescent | mean current from VS at 2.5 V with the transducer still |
+| timer | the timer on sf_ref and sf_vreg from VS at the corner's supply, run high at code 0 through kit cells, started from the state in which the earlier timer stalled (latch, tick and delay nodes near 0.65 V, vdd18 at 1.40 V): tick periods in 100 us and the lowest vdd18; and on a 1.8 V rail, the widths of codes 0 and 31 |
 | matrix_flip | the matrix alone (configuration sf_matrix): a falling and a rising triple flip at 47 uH from 1.8 V kit buffers with real edges, CB at its balance, at VS 4.0 V and at each corner's own supply |
 
 A command bench runs its decks one at a time, because sign-off gives each run one core; the
@@ -151,7 +153,7 @@ The logic is checked three ways, none of them at a process corner.
 
 | Bench | Content |
 |---|---|
-| logic | the Icarus reset test (no X or Z output after reset), then the self-checking bench `tests/logic/sf_logic_tb.sv` around the model: falling and rising flips, a spurious edge, vs_high, reset mid-flip, code_force, calibration from reset at 33, 47 and 500 uH against the model's best code over all 32, recalibration when vs_cal rises, and a turn-on glitch |
+| logic | the Icarus reset test (no X or Z output after reset), then the self-checking bench `tests/logic/sf_logic_tb.sv` around the model: falling and rising flips, a spurious edge, vs_high, reset mid-flip, code_force, calibration from reset at 33, 47 and 500 uH against the model's best code over all 32, recalibration when vs_cal rises, a turn-on glitch, and a reset released while a pass switch conducts |
 | flow | `flow/flow.tcl`: sf_ctrl through the stock OpenROAD flow on sky130hd with `flow/sf_ctrl.sdc` (tick as the clock, off_p and off_n as asynchronous clocks, 5 % derate), timed on the routed design at the slow and fast Liberty corners, each alone, and the detailed router's violations |
 
 The board inductor is modelled with its winding resistance, a self-capacitance for a

@@ -600,3 +600,30 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    whole timer period after it rises, so the constraints now hold it to
    the next rising edge of tick, and the slack is 33.9 ns slow and 37.7 ns
    fast (make logic-flow on the next commit).
+
+8.4 Timer stall: the timer and sf_vreg together
+   The analysis of section 6.8 was incomplete. The reset loop of the timer
+   (latch, tick, the dead-time RC, the Schmitt inverter, the latch again)
+   had five inversions and one dominant pole, so at DC it was a
+   negative-feedback amplifier that only the Schmitt's hysteresis made
+   switch, and that hysteresis came from an hvt PMOS that is off when
+   vdd18 sags. vdd18 came from a follower biased by about 10 nA, so the
+   25 uA of the stalled timer pulled it down by n Vt ln(25 uA / 10 nA),
+   about 0.27 V, which was the 1.40 V of the stall. Fix: the dead-time RC
+   is emptied while tick is low (M68), so the delay starts only on a whole
+   rising edge of tick and the loop has no rest half way; the latch, the
+   Schmitt and the inverters that are on between flips are standard-Vt
+   devices, which keep their gain at vdd18 1.3 V; and a second native
+   follower joins the first while run is high. Widths moved at most
+   0.08 % at any code and corner (timer, 1.8 V rail) and tick high
+   1 to 4 %. vdd18 through the reverse bench's measured flip reads
+   1.683, 1.531 and 1.512 V at tt, ss_cold and ff_hot (1.424 V before at
+   ff_hot), and reverse ff_hot samples 1 and 2 calibrated in their five
+   flips at code 12 with 0.74 and 0.69 % (scratch runs of the reverse
+   bench at ff_hot on 34a0461). The new timer bench starts the loop from
+   the stall's node voltages on the real sf_vreg and sf_ref and counts 6,
+   6 and 7 tick periods in 100 us (timer, each corner), but the old timer
+   also escapes that state within 5 ns at nominal, with its hysteresis
+   removed and in 20 mismatch seeds on a 1.40 V rail (scratch runs): the
+   stall needed sample 1's mismatch inside the whole interface, so the
+   row guards the new design and does not reproduce the old failure.

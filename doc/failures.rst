@@ -627,3 +627,41 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    removed and in 20 mismatch seeds on a 1.40 V rail (scratch runs): the
    stall needed sample 1's mismatch inside the whole interface, so the
    row guards the new design and does not reproduce the old failure.
+
+8.5 Residual comparator slow at VS 2.0 V
+   Section 6.2 left 9 of 12 delays over the 50 ns budget, the worst 88 ns
+   at ss_cold, and the comparator drew the reference's 10 nA with en low.
+   The comparator is redrawn as a symmetric folded cascode with cascoded
+   native common-gate inputs, biased from en through a poly resistor, so
+   nothing is drawn with en low. Worst delays are 36.8, 43.2 and 35.7 ns at
+   tt, ss_cold and ff_hot at both ends of the common mode, every case
+   decided within the 2.6 us after en rises, and the offset over ten
+   samples at tt is -0.27 to 1.02 mV (rescmp at each corner; offset, tt).
+   On the way, four drafts failed (scratch decks of the comparator alone):
+   gating the reference at ib_res moved the reference's current by 10 %
+   for 30 us; a cascode gate two native gate-source drops above the input
+   left no headroom under VS 2.0 V (833 ns delay and over 10 mV of
+   offset); a diode-connected native input ran in triode at -0.3 V at
+   ff_hot and never tripped; and a single-diode clamp on the detector
+   node leaked 0.33 mV of offset. The comparator now draws 22 to 31 uA
+   while enabled, against 8.7 uA before, which the logic's enable limits
+   to the search flips' wait and first step.
+
+8.6 Sense switches shut at VS 2.0 V
+   The sense switches, 5 V NMOS gated at VS, measured 25.7 kohm at VS
+   2.0 V, ss_cold, with both terminals at 1.0 V (scratch deck). Each pair
+   now has a bootstrap of its own over the power switch's source terminal,
+   drawn in the empty bootstrap slots beside sc1 and sc2, and measures
+   436 ohm there (same deck).
+
+8.7 Search at VS 2.0 V settled two codes short
+   With the comparator and the sense switches mended, cal_low_vs still
+   calibrated 500 uH at VS 2.0 V to code 6 against a best code of 4 at
+   ss_cold (gap 11.68 points) and to 4 against 2 at tt (14.31 points)
+   (cal_low_vs at ss_cold and tt on e43010a). The comparator read the
+   true current sign at all five decisions (probed rerun). In the first
+   steps CB is nearly empty, pz_n lifts to about VS/2, and sc1 and sc2,
+   gated at VS, saturate with about 1.7 V across them, so the step's
+   current reverses about 3 us early and the search settles on shorter
+   steps. A scratch run with sc1 and sc2 gated from the sense switches'
+   bootstraps calibrated ss_cold to the best code, gap 0 points.

@@ -18,8 +18,11 @@ circuit was then reviewed from its netlists and the data of a whole sign-off
 run, which added cases 17 to 23, and cases 24 to 27 were met while fixing
 them. Cases 28 to 31 were met while closing corners and the extracted
 matrix, cases 32 to 34 while building the model and the logic's flow, and
-case 35 in the whole run that followed. The plan was changed as each fix
-says. No limit was eased.
+case 35 in the whole run that followed. A review of the built interface,
+from its netlists, its data files and a profiled run of the harvest
+bench's calibration deck, added cases 36 to 40, and cases 41 and 42 were
+met while fixing them. The plan was changed as each fix says. No limit was
+eased.
 
 2. Findings
 ===========
@@ -320,3 +323,79 @@ bench names are the benches of the sign-off configuration.
      - Not covered: no row fails on it, because the stall ends at the next
        turn-on; harvest at ff_hot and reverse at ff_hot show it when it
        strikes
+   * - 36
+     - Start-up at ss_cold: the first flip drew 1.9 nC from the 10 nF
+       store, the POR fell and rose again while the pass switch already
+       conducted, and the logic, which armed a side only on a turn-on
+       edge, flipped no more. The start-up row, one flip, could not see it.
+     - Serious
+     - A side that conducts when reset releases asks for its qualifying
+       period at once; the residual comparator is enabled only for a
+       search flip's wait and first step; the start-up run goes on for
+       five half-cycles after its first flip, and the charge a flip draws
+       at VS 2.0 V is printed and held to 0.5 nC.
+     - logic (case reset_while_conducting); startup (rows
+       startup_late_flips at every corner, flip_charge at ss_cold)
+   * - 37
+     - The timer's stall was a state of the timer and sf_vreg together:
+       the reset loop had a DC rest point half way up vdd18, its only
+       hysteresis came from an hvt PMOS that is off at low vdd18, and the
+       25 uA of the stalled timer pulled the 10 nA follower down to the
+       1.40 V that kept it stalled.
+     - Serious
+     - The dead time is a one-shot on tick's rising edge, the devices
+       that carry the loop's gain are standard Vt, and a second follower
+       joins vdd18 while run is high, so vdd18 stays at or above 1.5 V
+       through a flip.
+     - timer (row timer_midrail at every corner, started from the stall's
+       node voltages on the real sf_vreg and sf_ref; at nominal the old
+       timer escapes that state too); reverse at ff_hot
+   * - 38
+     - At VS 2.0 V the search decided late: the sense switches, gated at
+       VS, barely conducted with VS/2 on them and the residual comparator
+       took up to 88 ns, and cal_low_vs judged only that the search had
+       finished.
+     - Serious
+     - Sense switches gated from bootstraps of their own, a faster
+       residual comparator, and cal_low_vs judging the code found at
+       500 uH with VS held at 2.0 V against its neighbours at every
+       corner.
+     - cal_low_vs (row cal_low_vs at every corner); rescmp (rows
+       rescmp_delay and rescmp_half_vs)
+   * - 39
+     - CI time: the whole run of the README took 52 minutes and a
+       review run 95 minutes, against the 30 minutes that CI aims at and
+       200 CPU minutes on two cores; a whole-interface flip cost about 70
+       CPU seconds, with 28 % of the time points rejected.
+     - Serious
+     - Whole-interface decks save only the signals that a measurement
+       reads, the reverse bench's calibration ends at its last decision,
+       and the sweeps judge the calibrated code's neighbours along its
+       lines (Corners, section on the bench cost).
+     - the CI table of the README, from the last whole run
+   * - 40
+     - The residual comparator was biased through blanking, about 8.7 uA
+       for 180 us after each flip, where the plan biases it only while a
+       step runs; the quiescent row, with the transducer still, cannot
+       see it.
+     - Minor
+     - The logic's sense output enables it only for the wait and the
+       first step of a search flip.
+     - startup (row flip_charge); logic
+   * - 41
+     - With the sense path mended, the search at VS 2.0 V still settled
+       two codes short at 500 uH: with CB nearly empty pz_n lifts to
+       about VS/2 in the first steps and sc1 and sc2, gated at VS,
+       saturate.
+     - Serious
+     - sc1 and sc2 are gated from the bootstraps over their own source
+       terminal.
+     - cal_low_vs at every corner
+   * - 42
+     - The sense output depends on vs_cal through the recalibration
+       request, and every output was held to the 50 ns dead time, so the
+       flow reported -461 ns of setup slack.
+     - Minor
+     - sense is read a whole timer period after it rises, and is held
+       to the next rising edge of tick.
+     - flow (row logic_setup_slack)

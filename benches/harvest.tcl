@@ -53,15 +53,14 @@ sfb::print cb_balance_pct [expr {100.0 * $vb_balance / $vs}]
 
 # ---------------------------------------------------------------- measured flips and power
 set vectors {}
-for {set k 0} {$k < [llength $bridge_volts]} {incr k} {
-    append vectors " p_bridge$k"
-}
-set control [sfh::control meas 30.4e-3 $vectors]
+set probes {}
 set lets {}
 for {set k 0} {$k < [llength $bridge_volts]} {incr k} {
+    lappend vectors p_bridge$k
+    lappend probes v(bs$k) i(vbo$k)
     append lets "let p_bridge$k = v(bs$k) * i(vbo$k)\n"
 }
-set control [string map [list "set wr_singlescale" "${lets}set wr_singlescale"] $control]
+set control [sfh::control meas 30.4e-3 $vectors 20u $probes $lets]
 sfb::write_deck meas "[sfb::preamble {harvest measured flips}][sfh::board $inductance $resistance $vb_balance $final_code][sfh::bridges $bridge_volts]$control"
 sfb::run meas
 set table [sfb::table meas]

@@ -36,6 +36,8 @@ set saved_pair [list [sfh::saved_state $table [lindex $cal_flips end-1]] \
 # calibrated code's balance, then judges the three best at their own. The
 # sign-off search judges the calibrated code and its two neighbours, and
 # walks on while the best clean code lies at an edge, at most three codes.
+# The search carries each neighbour to its own balance along the calibrated
+# code's lines, from one restart a saved state at the calibrated balance.
 proc in_range {codes} {
     set kept {}
     foreach code $codes {
@@ -90,8 +92,8 @@ if {$mode eq "full"} {
     set candidates [in_range [lrange [lsearch -all -inline -not -exact $candidates $cal_code] 0 2]]
     set results [dict merge $results [sfh::evaluate best $inductance $resistance $saved_pair $candidates]]
 } else {
-    set results [dict merge $results [sfh::evaluate near $inductance $resistance $saved_pair \
-        [in_range [list [expr {$cal_code - 1}] [expr {$cal_code + 1}]]]]]
+    set results [dict merge $results [sfh::evaluate_near near $inductance $resistance $saved_pair \
+        [in_range [list [expr {$cal_code - 1}] [expr {$cal_code + 1}]]] $cal]]
     for {set walk 0} {$walk < 3} {incr walk} {
         set best_code {}
         dict for {code result} $results {
@@ -108,7 +110,8 @@ if {$mode eq "full"} {
         } else {
             break
         }
-        set results [dict merge $results [sfh::evaluate walk$walk $inductance $resistance $saved_pair $next]]
+        set results [dict merge $results [sfh::evaluate_near walk$walk $inductance $resistance \
+            $saved_pair $next $cal]]
     }
 }
 

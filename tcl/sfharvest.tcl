@@ -21,6 +21,10 @@ namespace eval sfh {
     variable first_flip  9.7e-3
     # charge delivered into VS during a flip that still counts as clean
     variable conduction_limit 1e-9
+    # furthest that a code's balance is carried along another code's lines,
+    # and the margin below that code beyond which a code competes no more
+    variable carry_limit 0.05
+    variable rank_margin 1.0
 }
 
 # ---------------------------------------------------------------- board
@@ -145,14 +149,29 @@ proc sfh::bridges {voltages} {
 # ---------------------------------------------------------------- analysis
 # The solver is KLU, and trtol keeps its usual value of 7 where XSPICE would
 # cut it to 1 for the logic's d_cosim: with the step pacing of pace.spice a
-# restart then runs in two thirds of the time and its step widths agree
-# within 20 ns with a run at reltol 1e-4. reltol stays at 1e-3: at 3e-3 one
-# step of the same restart still ended 0.33 us short.
+# restart then takes a third of the Newton iterations of a run at reltol
+# 1e-4, and its flip efficiency agrees with that run's within 0.01 points
+# and its step widths within 65 ns. reltol stays at 1e-3: at 3e-3 one step
+# of the same restart still ended 0.33 us short.
 #
 # Between flips the step is held to 20 us, or to 50 us in a calibration from
 # reset, whose code and turn-off times came out the same at either bound.
-proc sfh::control {name stop vectors {step_max 20u}} {
+#
+# Only the signals that the waveform file is made from are saved. Saving
+# every node of the 3000-equation interface cost a sixth of a restart's
+# analysis time and some hundreds of megabytes in a calibration run. Signals
+# that a let in `lets` reads go in `probes`.
+proc sfh::control {name stop vectors {step_max 20u} {probes {}} {lets {}}} {
+    set saves {v(pz_p) v(pz_n) v(cb_p) v(cb_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
+        v(co4) v(co3) v(co2) v(co1) v(co0) v(vsrc) i(vhold) i(vip)}
+    foreach signal [concat $vectors $probes] {
+        if {[regexp {^[vi]\(.+\)$} $signal] && $signal ni $saves} {
+            lappend saves $signal
+        }
+    }
+
     set text "\n.option method=gear klu\n.control\nset num_threads=1\nset xtrtol=7\n"
+    append text "save [join $saves]\n"
     append text "tran 10n $stop 0 $step_max\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"
@@ -161,6 +180,7 @@ proc sfh::control {name stop vectors {step_max 20u}} {
     append text " + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)\n"
     append text "let p_hold = v(vsrc) * i(vhold)\n"
     append text "let i_ip = i(vip)\n"
+    append text $lets
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata [file join [sfb::run_dir] $name.dat] vpn vb active code p_hold i_ip $vectors\n"
     append text ".endc\n"
@@ -274,17 +294,96 @@ proc sfh::evaluate {tag inductance resistance saved_states codes} {
         lassign $vb_points vb_low vb_high
         set balance [sfh::balance $vb_low [lindex $drift 0] $vb_high [lindex $drift 1]]
         set worst {}
+        set slopes {}
         for {set k 0} {$k < [llength $saved_states]} {incr k} {
             set at_balance [sfh::line_at $vb_low [lindex $efficiency 0 $k] \
                 $vb_high [lindex $efficiency 1 $k] $balance]
             if {$worst eq {} || $at_balance < $worst} {
                 set worst $at_balance
             }
+            lappend slopes [expr {([lindex $efficiency 1 $k] - [lindex $efficiency 0 $k]) / ($vb_high - $vb_low)}]
+        }
+        dict set result $code [dict create balance $balance efficiency $worst \
+            delivered $delivered clean [expr {$delivered <= $conduction_limit}] \
+            drift_slope [expr {([lindex $drift 1] - [lindex $drift 0]) / ($vb_high - $vb_low)}] \
+            efficiency_slopes $slopes]
+    }
+    return $result
+}
+
+# A code near one already evaluated (the reference) restarts from each saved
+# state once, with CB at the reference's balance, and is carried to its own
+# balance along the reference's lines of drift and efficiency over VB. In
+# the 33 uH sweep at tt the slopes of four neighbouring codes agreed within
+# 2 % and their balances within 15 mV, so the carried figure is good to some
+# hundredths of a point at half the restarts. At 500 uH the neighbours'
+# slopes differ by up to 25 % and their balances lie 0.1 V away, which
+# leaves up to 0.5 points of error, but there they are 5 to 10 points below
+# the calibrated code. A code carried further than carry_limit is therefore
+# kept only if it falls more than rank_margin below the reference, and
+# otherwise gets its own two lines.
+proc sfh::evaluate_near {tag inductance resistance saved_states codes reference} {
+    variable conduction_limit
+    variable carry_limit
+    variable rank_margin
+    set vb [dict get $reference balance]
+    set names {}
+    foreach code $codes {
+        for {set k 0} {$k < [llength $saved_states]} {incr k} {
+            set name [format %s_c%02d_at%d $tag $code $k]
+            sfh::restart_deck $name $inductance $resistance [lindex $saved_states $k] $code $vb \
+                "$tag code $code from CB at [format %.3f $vb] V"
+            lappend names $name
+        }
+    }
+    sfb::run $names
+
+    set result {}
+    set far {}
+    foreach code $codes {
+        set sum 0.0
+        set efficiency {}
+        set delivered 0.0
+        for {set k 0} {$k < [llength $saved_states]} {incr k} {
+            lassign [sfh::single_flip [format %s_c%02d_at%d $tag $code $k]] table flip
+            set sum [expr {$sum + [sfh::drift $table $flip]}]
+            lappend efficiency [sfm::flip_efficiency $flip]
+            set delivered [expr {max($delivered, [sfh::delivered $table $flip])}]
+        }
+        lassign [sfh::carry $vb [expr {$sum / [llength $saved_states]}] [dict get $reference drift_slope] \
+            $efficiency [dict get $reference efficiency_slopes]] balance worst
+        if {abs($balance - $vb) > $carry_limit &&
+            $worst > [dict get $reference efficiency] - $rank_margin} {
+            lappend far $code
+            continue
         }
         dict set result $code [dict create balance $balance efficiency $worst \
             delivered $delivered clean [expr {$delivered <= $conduction_limit}]]
     }
+    if {[llength $far]} {
+        set result [dict merge $result [sfh::evaluate $tag $inductance $resistance $saved_states $far]]
+    }
     return $result
+}
+
+# Balance and worst efficiency of a code measured at one VB, carried along
+# the given slopes of its drift and of each direction's efficiency
+proc sfh::carry {vb drift drift_slope efficiencies efficiency_slopes} {
+    if {$drift_slope == 0.0} {
+        error "sfh: a drift slope of zero has no balance"
+    }
+    if {[llength $efficiencies] != [llength $efficiency_slopes]} {
+        error "sfh: [llength $efficiencies] efficiencies against [llength $efficiency_slopes] slopes"
+    }
+    set balance [expr {$vb - $drift / $drift_slope}]
+    set worst {}
+    foreach efficiency $efficiencies slope $efficiency_slopes {
+        set at_balance [expr {$efficiency + $slope * ($balance - $vb)}]
+        if {$worst eq {} || $at_balance < $worst} {
+            set worst $at_balance
+        }
+    }
+    return [list $balance $worst]
 }
 
 # straight line through two points, read at x

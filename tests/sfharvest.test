@@ -75,4 +75,52 @@ test line-vertical {two points at one VB fail} -body {
     sfh::line_at 2.2 70.0 2.2 74.0 2.36
 } -returnCodes error -match glob -result {*no line*}
 
+# ---------------------------------------------------------------- carried balance
+test carry-known {balance and worse direction carried from one VB} -body {
+    lassign [sfh::carry 2.5 -5e-4 -0.05 {80.0 79.0} {25.0 24.0}] balance worst
+    list [near $balance 2.49 1e-9] [near $worst 78.76 1e-9]
+} -result {1 1}
+
+test carry-at-balance {a code already at the given VB keeps its figures} -body {
+    sfh::carry 2.5 0.0 -0.05 {80.0 79.0} {25.0 24.0}
+} -result {2.5 79.0}
+
+test carry-line {the carried figure equals the line read at the balance} -body {
+    set balance [sfh::balance 2.2 0.0151 2.52 -0.0012]
+    lassign [sfh::carry 2.52 -0.0012 [expr {(-0.0012 - 0.0151) / 0.32}] {81.0} \
+        [list [expr {(81.0 - 73.0) / 0.32}]]] carried worst
+    list [near $carried $balance 1e-12] [near $worst [sfh::line_at 2.2 73.0 2.52 81.0 $balance] 1e-9]
+} -result {1 1}
+
+test carry-flat {a drift that does not change with VB fails} -body {
+    sfh::carry 2.5 1e-3 0.0 {80.0} {25.0}
+} -returnCodes error -match glob -result {*drift slope of zero*}
+
+test carry-unequal {one slope for two directions fails} -body {
+    sfh::carry 2.5 1e-3 -0.05 {80.0 79.0} {25.0}
+} -returnCodes error -match glob -result {*2 efficiencies against 1 slopes*}
+
+# ---------------------------------------------------------------- saved signals
+test control-saves {the deck saves the waveform's signals and the probes only} -setup {
+    set ::env(SIGNOFF_DIR) [makeDirectory sfharvest_control]
+} -body {
+    set text [sfh::control run 1e-3 {v(done) p_extra i(vitr)} 20u {v(bs0) i(vbo0)}]
+    regexp -line {^save (.*)$} $text -> saves
+    list [lsort [regexp -all -inline {\S+} $saves]] [regexp -line {^save all} $text]
+} -cleanup {
+    removeDirectory sfharvest_control
+    unset ::env(SIGNOFF_DIR)
+} -result {{i(vbo0) i(vhold) i(vip) i(vitr) v(bs0) v(cb_n) v(cb_p) v(co0) v(co1) v(co2) v(co3) v(co4) v(done) v(pz_n) v(pz_p) v(vsrc) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)} 0}
+
+test control-lets {lets come after the analysis and before the waveform file} -setup {
+    set ::env(SIGNOFF_DIR) [makeDirectory sfharvest_control]
+} -body {
+    set text [sfh::control run 1e-3 {p_extra} 20u {v(bs0)} "let p_extra = v(bs0)\n"]
+    expr {[string first "tran " $text] < [string first "let p_extra" $text] &&
+          [string first "let p_extra" $text] < [string first "wrdata" $text]}
+} -cleanup {
+    removeDirectory sfharvest_control
+    unset ::env(SIGNOFF_DIR)
+} -result 1
+
 cleanupTests

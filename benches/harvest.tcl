@@ -60,7 +60,7 @@ for {set k 0} {$k < [llength $bridge_volts]} {incr k} {
     lappend probes v(bs$k) i(vbo$k)
     append lets "let p_bridge$k = v(bs$k) * i(vbo$k)\n"
 }
-set control [sfh::control meas 30.4e-3 $vectors 20u $probes $lets]
+set control [sfh::control meas 30.4e-3 $vectors -probes $probes -lets $lets]
 sfb::write_deck meas "[sfb::preamble {harvest measured flips}][sfh::board $inductance $resistance $vb_balance $final_code][sfh::bridges $bridge_volts]$control"
 sfb::run meas
 set table [sfb::table meas]

@@ -15,9 +15,10 @@ set resistance 10
 # At 5.0 V a flip of 75 % leaves VPN too low for the next half-cycle to
 # reach VS, so a node there runs no flips in steady state. The search is
 # made with VS held at the corner's supply, or at 4.0 V where that is
-# higher; the code is kept when VS later rises, as in the interface.
+# higher; the code is kept when VS later rises, as in the interface. Only
+# the code is read, so the run ends once the last decision is made.
 set vs_search [expr {min($vs, 4.0)}]
-set table [sfh::calibrate cal $inductance $resistance {} $vs_search]
+set table [sfh::calibrate cal $inductance $resistance {} $vs_search 0]
 set code  [sfh::calibrated_code $table]
 sfb::print cal_code $code %d
 sfb::print search_vs_v $vs_search

@@ -158,13 +158,23 @@ proc sfh::bridges {voltages} {
 # reset, whose code and turn-off times came out the same at either bound.
 #
 # Only the signals that the waveform file is made from are saved. Saving
-# every node of the 3000-equation interface cost a sixth of a restart's
-# analysis time and some hundreds of megabytes in a calibration run. Signals
-# that a let in `lets` reads go in `probes`.
-proc sfh::control {name stop vectors {step_max 20u} {probes {}} {lets {}}} {
+# every node of the 3000-equation interface cost a restart 5 % of its time
+# and a bench run some 250 MB of memory.
+#
+# Options: -step_max, -probes (signals saved for the lets but not written),
+# -lets (lines computed after the run) and -until (a stop condition that
+# ends the run early).
+proc sfh::control {name stop vectors args} {
+    set options {-step_max 20u -probes {} -lets {} -until {}}
+    foreach {option value} $args {
+        if {![dict exists $options $option]} {
+            error "sfh: unknown option $option"
+        }
+        dict set options $option $value
+    }
     set saves {v(pz_p) v(pz_n) v(cb_p) v(cb_n) v(xtop.en_sa1) v(xtop.en_sa2) v(xtop.en_sb2)
         v(co4) v(co3) v(co2) v(co1) v(co0) v(vsrc) i(vhold) i(vip)}
-    foreach signal [concat $vectors $probes] {
+    foreach signal [concat $vectors [dict get $options -probes]] {
         if {[regexp {^[vi]\(.+\)$} $signal] && $signal ni $saves} {
             lappend saves $signal
         }
@@ -172,7 +182,10 @@ proc sfh::control {name stop vectors {step_max 20u} {probes {}} {lets {}}} {
 
     set text "\n.option method=gear klu\n.control\nset num_threads=1\nset xtrtol=7\n"
     append text "save [join $saves]\n"
-    append text "tran 10n $stop 0 $step_max\n"
+    if {[dict get $options -until] ne {}} {
+        append text "stop when [dict get $options -until]\n"
+    }
+    append text "tran 10n $stop 0 [dict get $options -step_max]\n"
     append text "let vpn = v(pz_p) - v(pz_n)\n"
     append text "let vb = v(cb_p) - v(cb_n)\n"
     append text "let active = (v(xtop.en_sa1) gt 0.9) + (v(xtop.en_sa2) gt 0.9) + (v(xtop.en_sb2) gt 0.9)\n"
@@ -180,7 +193,7 @@ proc sfh::control {name stop vectors {step_max 20u} {probes {}} {lets {}}} {
     append text " + (v(co1) gt 0.9)*2 + (v(co0) gt 0.9)\n"
     append text "let p_hold = v(vsrc) * i(vhold)\n"
     append text "let i_ip = i(vip)\n"
-    append text $lets
+    append text [dict get $options -lets]
     append text "set wr_singlescale\nset wr_vecnames\n"
     append text "wrdata [file join [sfb::run_dir] $name.dat] vpn vb active code p_hold i_ip $vectors\n"
     append text ".endc\n"
@@ -406,11 +419,16 @@ proc sfh::delivered {table flip} {
 
 # ---------------------------------------------------------------- calibration from reset
 # CB starts empty, as at wake-up, and five flips give the five decisions.
-# The waveform holds the code and cal_done, and the given vectors.
-proc sfh::calibrate {tag inductance resistance vectors {vs {}}} {
+# The waveform holds the code and cal_done, and the given vectors. A bench
+# that needs only the code (whole = 0) stops the run where the fifth flip's
+# Z step begins: cal_done rose at the end of its first step, and the code
+# pins have settled over the dead time since. The rest of that flip and its
+# blanking are a tenth of the run.
+proc sfh::calibrate {tag inductance resistance vectors {vs {}} {whole 1}} {
     set text [sfb::preamble "$tag calibration from reset"]
     append text [sfh::board $inductance $resistance 0 {} {} $vs]
-    append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors] 50u]
+    set until [expr {$whole ? {} : {v(done) > 0.9 when v(xtop.en_sb2) > 0.9}}]
+    append text [sfh::control $tag 50.2e-3 [concat {v(done)} $vectors] -step_max 50u -until $until]
     sfb::write_deck $tag $text
     sfb::run $tag
     return [sfb::table $tag]

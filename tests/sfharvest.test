@@ -104,7 +104,7 @@ test carry-unequal {one slope for two directions fails} -body {
 test control-saves {the deck saves the waveform's signals and the probes only} -setup {
     set ::env(SIGNOFF_DIR) [makeDirectory sfharvest_control]
 } -body {
-    set text [sfh::control run 1e-3 {v(done) p_extra i(vitr)} 20u {v(bs0) i(vbo0)}]
+    set text [sfh::control run 1e-3 {v(done) p_extra i(vitr)} -probes {v(bs0) i(vbo0)}]
     regexp -line {^save (.*)$} $text -> saves
     list [lsort [regexp -all -inline {\S+} $saves]] [regexp -line {^save all} $text]
 } -cleanup {
@@ -115,12 +115,28 @@ test control-saves {the deck saves the waveform's signals and the probes only} -
 test control-lets {lets come after the analysis and before the waveform file} -setup {
     set ::env(SIGNOFF_DIR) [makeDirectory sfharvest_control]
 } -body {
-    set text [sfh::control run 1e-3 {p_extra} 20u {v(bs0)} "let p_extra = v(bs0)\n"]
+    set text [sfh::control run 1e-3 {p_extra} -probes {v(bs0)} -lets "let p_extra = v(bs0)\n"]
     expr {[string first "tran " $text] < [string first "let p_extra" $text] &&
           [string first "let p_extra" $text] < [string first "wrdata" $text]}
 } -cleanup {
     removeDirectory sfharvest_control
     unset ::env(SIGNOFF_DIR)
 } -result 1
+
+test control-until {a stop condition comes before the analysis, and none by default} -setup {
+    set ::env(SIGNOFF_DIR) [makeDirectory sfharvest_control]
+} -body {
+    set stopped [sfh::control run 1e-3 {} -until {v(done) > 0.9}]
+    set whole [sfh::control run 1e-3 {} -step_max 50u]
+    list [expr {[string first "stop when v(done) > 0.9\ntran 10n 1e-3 0 20u\n" $stopped] >= 0}] \
+        [regexp {stop when} $whole] [regexp -line {^tran 10n 1e-3 0 50u$} $whole]
+} -cleanup {
+    removeDirectory sfharvest_control
+    unset ::env(SIGNOFF_DIR)
+} -result {1 0 1}
+
+test control-unknown {an unknown option fails} -body {
+    sfh::control run 1e-3 {} -stop_max 50u
+} -returnCodes error -match glob -result {*unknown option -stop_max*}
 
 cleanupTests

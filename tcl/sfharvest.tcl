@@ -149,10 +149,9 @@ proc sfh::bridges {voltages} {
 # ---------------------------------------------------------------- analysis
 # The solver is KLU, and trtol keeps its usual value of 7 where XSPICE would
 # cut it to 1 for the logic's d_cosim: with the step pacing of pace.spice a
-# restart then takes a third of the Newton iterations of a run at reltol
-# 1e-4, and its flip efficiency agrees with that run's within 0.01 points
-# and its step widths within 65 ns. reltol stays at 1e-3: at 3e-3 one step
-# of the same restart still ended 0.33 us short.
+# restart then runs in two thirds of the time and its step widths agree
+# within 20 ns with a run at reltol 1e-4. reltol stays at 1e-3: at 3e-3 one
+# step of the same restart still ended 0.33 us short.
 #
 # Between flips the step is held to 20 us, or to 50 us in a calibration from
 # reset, whose code and turn-off times came out the same at either bound.

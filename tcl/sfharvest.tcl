@@ -327,13 +327,13 @@ proc sfh::evaluate {tag inductance resistance saved_states codes} {
 # state once, with CB at the reference's balance, and is carried to its own
 # balance along the reference's lines of drift and efficiency over VB. In
 # the 33 uH sweep at tt the slopes of four neighbouring codes agreed within
-# 2 % and their balances within 15 mV, so the carried figure is good to some
-# hundredths of a point at half the restarts. At 500 uH the neighbours'
-# slopes differ by up to 25 % and their balances lie 0.1 V away, which
-# leaves up to 0.5 points of error, but there they are 5 to 10 points below
-# the calibrated code. A code carried further than carry_limit is therefore
-# kept only if it falls more than rank_margin below the reference, and
-# otherwise gets its own two lines.
+# 2.5 % and their balances within 15 mV, so the carried figure is good to
+# some hundredths of a point at half the restarts. At 500 uH the
+# neighbours' slopes differ by up to 26 % and their balances lie 0.09 to
+# 0.12 V away, which leaves up to 0.5 points of error, but there they flip
+# 4.6 and 10.4 points below the calibrated code. A code carried further
+# than carry_limit is therefore kept only if it falls more than rank_margin
+# below the reference, and otherwise gets its own two lines.
 proc sfh::evaluate_near {tag inductance resistance saved_states codes reference} {
     variable conduction_limit
     variable carry_limit

@@ -422,7 +422,7 @@ proc sfh::delivered {table flip} {
 # that needs only the code (whole = 0) stops the run where the fifth flip's
 # Z step begins: cal_done rose at the end of its first step, and the code
 # pins have settled over the dead time since. The rest of that flip and its
-# blanking are a tenth of the run.
+# blanking are an eighth of the run's time points.
 proc sfh::calibrate {tag inductance resistance vectors {vs {}} {whole 1}} {
     set text [sfb::preamble "$tag calibration from reset"]
     append text [sfh::board $inductance $resistance 0 {} {} $vs]

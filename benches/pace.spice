@@ -13,8 +13,8 @@
 * The trip lies anywhere in that period, so the whole of it is paced. At
 * 2 MHz a restart took a quarter fewer Newton iterations, but at ff_hot the
 * dead times came out 68 to 102 ns against 93 to 103 ns at reltol 1e-4, and
-* the reverse bench's calibration at tt, sample 1, fell into the timer's
-* stall of Failures, section 6.8.
+* the reverse bench's calibration at tt, sample 1, fell into the stall of
+* the timer as it was before its one-shot dead time (Failures, section 6.8).
 * Blanking and qualification run at code 0 and are left unpaced, at the
 * cost of the same pacing for a flip at code 0, except while tick is up,
 * so that the latch's set and reset at code 0 are resolved too. The

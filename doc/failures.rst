@@ -665,3 +665,25 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    current reverses about 3 us early and the search settles on shorter
    steps. A scratch run with sc1 and sc2 gated from the sense switches'
    bootstraps calibrated ss_cold to the best code, gap 0 points.
+
+8.8 Bench cost halved in no measured way
+   Profiles of the harvest calibration deck cut at 12 ms and of one
+   restart at tt showed where a flip's time goes: about 1000 of its 1940
+   time points are the five switching transitions, at steps of 20 to
+   300 ps, where most rejected points fall too, and the 5 MHz pacing adds
+   about 880; reading the corner's models and cells costs about 14 s a
+   deck. Saving only the signals that a measurement reads cut the peak
+   memory of a run from 550 to 340 MB and its CPU time by at most 5 %.
+   Pacing at 2 MHz took a quarter fewer Newton iterations and kept every
+   tt figure of Corners, section 6, but at ff_hot a restart's dead times
+   came out 68 to 102 ns against 93 to 103 ns at reltol 1e-4, and a flip
+   at code 17 read 70.66 % against 70.30 % (70.51 % at 5 MHz); with the
+   timer as it was before section 8.4, the reverse calibration at tt,
+   sample 1, also fell into the stall for 5 ms. The pacing stays at
+   5 MHz (scratch restart decks; reverse at tt on 0182797). The cost
+   comes down only by simulating fewer flips: the sweeps judge a
+   neighbour code from two restarts at the calibrated code's balance, and
+   the reverse bench's calibration ends at its last decision (Corners,
+   section 6). The same bench took 12.1 and 10.3 CPU minutes an hour
+   apart on the shared machine, so time points, not CPU minutes, compare
+   decks.

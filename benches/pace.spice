@@ -17,7 +17,9 @@
 * the timer as it was before its one-shot dead time (Failures, section 6.8).
 * Blanking and qualification run at code 0 and are left unpaced, at the
 * cost of the same pacing for a flip at code 0, except while tick is up,
-* so that the latch's set and reset at code 0 are resolved too. The
+* so that a flip at code 0 still has its dead times resolved. With the
+* one-shot dead time the reverse bench at ff_hot gave the same figures
+* without that term, but it ran no flip at code 0 (scratch runs). The
 * source loads no node of the interface. The reset gates it, because
 * before the POR releases the logic its outputs sit near 0.27 V each.
 bpace    0      pace   i = (v(xtop.rst_n) > 0.9)

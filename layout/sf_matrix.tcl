@@ -375,8 +375,9 @@ set sense {
     sc1 {{MSSP_A cb_n sns_p} {MSSN_A pz_n sns_n}}
 }
 
-# The sense gates of each pair are bootstrapped over the power switch's
-# source by a bootstrap of their own, placed in the column's empty boot slot.
+# sc1 and sc2 share their bootstrap with their sense pair. It is placed in
+# the column's empty boot slot and lifts its gates over the power switch's
+# source, which rises to VS/2 while CB is nearly empty.
 set sense_boot {sc2 {xboot_sns_b g_sns_b} sc1 {xboot_sns_a g_sns_a}}
 
 set x_first [expr {[lindex [dict get $cell_size sf_por] 0] + 4.0}]
@@ -394,9 +395,10 @@ set i 0
 foreach column $columns {
     lassign $column name drain source width fingers booted
     set x0 [expr {$x_first + $i * $column_width}]
-    set gate_net g_$name
     track $y_gate [expr {$x0 + 0.5}] [expr {$x0 + $column_width - 0.5}]
-    anchor $gate_net [expr {$x0 + 1.0}] $y_gate
+    if {![dict exists $sense_boot $name]} {
+        anchor g_$name [expr {$x0 + 1.0}] $y_gate
+    }
 
     # power switch
     set shape [device MSN_$name nfet_g5v0d10v5 $width 0.5 $fingers [expr {$x0 + 25.0}] 0 viagt 100]
@@ -548,14 +550,15 @@ foreach column $columns {
         via3 [expr {$xs + 8.5}] $y_s
         via3 [expr {$xs + 8.5}] 5.0
     } elseif {[dict exists $sense_boot $name]} {
-        # the driver turns the power switch and the sense bootstrap on
+        # one bootstrap for the power switch and its sense pair
         lassign [dict get $sense_boot $name] boot_name sense_gate
         place sf_boot $x0 $y_boot
         anchor_cell sf_boot $boot_name $x0 $y_boot {off gd bb z bt}
+        anchor drv_$name [expr {[shift sf_drv $x0] + 1.0}] $y_out
         drop $xs [list [dict get $bus_y vs] $y_vs [port_y sf_boot $y_boot vs]]
         drop [expr {$xs + 1}] [list [dict get $bus_y gnd] $y_gndd [port_y sf_boot $y_boot gnd] $y_gnd]
-        drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on] $y_gate]
-        drop [expr {$xs + 7}] [list [port_y sf_boot $y_boot g] $y_sense]
+        drop [expr {$xs + 6}] [list $y_out [port_y sf_boot $y_boot on]]
+        drop [expr {$xs + 7}] [list [port_y sf_boot $y_boot g] $y_sense $y_gate]
         set y_s [port_y sf_boot $y_boot s]
         vline [expr {$xs + 8.5}] [expr {$y_s + 0.5}] 4.5 1.0 metal4
         via3 [expr {$xs + 8.5}] $y_s

@@ -103,7 +103,10 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {600 um for 3.0 ohm near
-ground, VS 4 V, tt} 6585 -28 0 0 0.15 0.15 {}
+ground, VS 4 V, tt; gate
+bootstrapped over pz_n,
+which lifts to VS/2 while
+CB is nearly empty} 6585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 6560 0 0 1 {name=l35 lab=gnd}
 C {xschem/sf_drv.sym} 7220 0 0 0 {name=xdrv_sc2}
 C {devices/lab_pin.sym} 7120 -60 0 0 {name=l37 lab=vs}
@@ -113,8 +116,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7540 0 0 0 {name=MSN_sc2 W=600 L=0.5 nf=30 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {600 um for 3.0 ohm near
-ground, VS 4 V, tt} 7585 -28 0 0 0.15 0.15 {}
+T {the same over pz_p} 7585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 7560 0 0 1 {name=l40 lab=gnd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8140 0 0 0 {name=MSSP_A W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,11 +194,11 @@ N 5320 -60 5340 -60 {lab=g_sb2}
 N 6120 0 6070 0 {lab=por_n}
 N 6120 20 6060 20 {lab=por}
 N 6120 40 6050 40 {lab=en_sc1}
-N 6320 -60 6340 -60 {lab=g_sc1}
+N 6320 -60 6340 -60 {lab=drv_sc1}
 N 7120 0 7070 0 {lab=por_n}
 N 7120 20 7060 20 {lab=por}
 N 7120 40 7050 40 {lab=en_sc2}
-N 7320 -60 7340 -60 {lab=g_sc2}
+N 7320 -60 7340 -60 {lab=drv_sc2}
 N 60 30 60 120 {lab=por}
 N 360 -30 360 -120 {lab=por}
 N 860 20 860 -120 {lab=por}
@@ -311,14 +313,12 @@ N -200 -460 5340 -460 {lab=g_sb2}
 N 5340 -460 5520 -460 {lab=g_sb2}
 N 6050 40 6050 -480 {lab=en_sc1}
 N -200 -480 6050 -480 {lab=en_sc1}
-N 6340 -60 6340 -500 {lab=g_sc1}
-N 6520 0 6520 -500 {lab=g_sc1}
+N 6340 -60 6340 -500 {lab=drv_sc1}
+N 6520 0 6520 -580 {lab=g_sns_a}
 N 8120 0 8120 -580 {lab=g_sns_a}
 N 8720 0 8720 -580 {lab=g_sns_a}
-N -200 -500 6340 -500 {lab=g_sc1}
-N 6340 -500 6520 -500 {lab=g_sc1}
-N 6520 -500 6840 -500 {lab=g_sc1}
-N 6840 -500 9260 -500 {lab=g_sc1}
+N -200 -500 6340 -500 {lab=drv_sc1}
+N 6340 -500 9260 -500 {lab=drv_sc1}
 N 6560 -30 6560 -520 {lab=cb_n}
 N 7560 -30 7560 -520 {lab=cb_n}
 N 8160 -30 8160 -520 {lab=cb_n}
@@ -329,14 +329,12 @@ N 7560 -520 8160 -520 {lab=cb_n}
 N 8160 -520 8460 -520 {lab=cb_n}
 N 7050 40 7050 -540 {lab=en_sc2}
 N -200 -540 7050 -540 {lab=en_sc2}
-N 7340 -60 7340 -560 {lab=g_sc2}
-N 7520 0 7520 -560 {lab=g_sc2}
+N 7340 -60 7340 -560 {lab=drv_sc2}
+N 7520 0 7520 -600 {lab=g_sns_b}
 N 8420 0 8420 -600 {lab=g_sns_b}
 N 9020 0 9020 -600 {lab=g_sns_b}
-N -200 -560 7340 -560 {lab=g_sc2}
-N 7340 -560 7520 -560 {lab=g_sc2}
-N 7520 -560 7840 -560 {lab=g_sc2}
-N 7840 -560 9660 -560 {lab=g_sc2}
+N -200 -560 7340 -560 {lab=drv_sc2}
+N 7340 -560 9660 -560 {lab=drv_sc2}
 N 8160 30 8160 200 {lab=sns_p}
 N 8460 30 8460 200 {lab=sns_p}
 N -200 200 8160 200 {lab=sns_p}
@@ -345,31 +343,35 @@ N 8760 30 8760 220 {lab=sns_n}
 N 9060 30 9060 220 {lab=sns_n}
 N -200 220 8760 220 {lab=sns_n}
 N 8760 220 9060 220 {lab=sns_n}
-N 9300 -20 9260 -20 {lab=g_sc1}
-N 9260 -20 9260 -500 {lab=g_sc1}
+N 9300 -20 9260 -20 {lab=drv_sc1}
+N 9260 -20 9260 -500 {lab=drv_sc1}
 N 9300 0 9270 0 {lab=pz_n}
 N 9270 0 9270 -300 {lab=pz_n}
 N 9500 -60 9520 -60 {lab=g_sns_a}
 N 9520 -60 9520 -580 {lab=g_sns_a}
+N 6520 -580 8120 -580 {lab=g_sns_a}
 N 8120 -580 8720 -580 {lab=g_sns_a}
 N 8720 -580 9520 -580 {lab=g_sns_a}
-N 9700 -20 9660 -20 {lab=g_sc2}
-N 9660 -20 9660 -560 {lab=g_sc2}
+N 9700 -20 9660 -20 {lab=drv_sc2}
+N 9660 -20 9660 -560 {lab=drv_sc2}
 N 9700 0 9670 0 {lab=pz_p}
 N 9670 0 9670 -200 {lab=pz_p}
 N 9900 -60 9920 -60 {lab=g_sns_b}
 N 9920 -60 9920 -600 {lab=g_sns_b}
+N 7520 -600 8420 -600 {lab=g_sns_b}
 N 8420 -600 9020 -600 {lab=g_sns_b}
 N 9020 -600 9920 -600 {lab=g_sns_b}
 C {xschem/sf_boot.sym} 9400 0 0 0 {name=xboot_sns_a}
 C {devices/lab_pin.sym} 9300 -60 0 0 {name=l70 lab=vs}
 C {devices/lab_pin.sym} 9300 -40 0 0 {name=l71 lab=gnd}
-T {drives the A sense gates
-about 0.86 VS over pz_n} 9330 40 0 0 0.15 0.15 {}
+T {drives sc1 and the A sense
+gates; 14 pF on 620 um of
+gate holds 0.87 to 0.92 VS
+over pz_n at VS/2} 9330 40 0 0 0.15 0.15 {}
 C {xschem/sf_boot.sym} 9800 0 0 0 {name=xboot_sns_b}
 C {devices/lab_pin.sym} 9700 -60 0 0 {name=l72 lab=vs}
 C {devices/lab_pin.sym} 9700 -40 0 0 {name=l73 lab=gnd}
-T {the same over pz_p} 9730 40 0 0 0.15 0.15 {}
+T {the same for sc2 over pz_p} 9730 40 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 8120 -580 0 0 {name=l74 lab=g_sns_a}
 C {devices/lab_pin.sym} 8420 -600 0 0 {name=l75 lab=g_sns_b}
 C {devices/iopin.sym} -400 -540 0 0 {name=p1 lab=vs}
@@ -393,10 +395,10 @@ C {devices/opin.sym} -200 220 0 1 {name=p18 lab=sns_n}
 C {devices/lab_pin.sym} -200 -220 0 0 {name=l52 lab=g_sa1}
 C {devices/lab_pin.sym} -200 -180 0 0 {name=l53 lab=drv_sa1}
 C {devices/lab_pin.sym} -200 -320 0 0 {name=l54 lab=g_sa2}
-C {devices/lab_pin.sym} -200 -500 0 0 {name=l55 lab=g_sc1}
+C {devices/lab_pin.sym} -200 -500 0 0 {name=l55 lab=drv_sc1}
 C {devices/lab_pin.sym} -200 -120 0 0 {name=l56 lab=por}
 C {devices/lab_pin.sym} -200 -400 0 0 {name=l57 lab=g_sb1}
-C {devices/lab_pin.sym} -200 -560 0 0 {name=l58 lab=g_sc2}
+C {devices/lab_pin.sym} -200 -560 0 0 {name=l58 lab=drv_sc2}
 C {devices/lab_pin.sym} -200 -360 0 0 {name=l59 lab=drv_sb1}
 C {devices/lab_pin.sym} -200 -280 0 0 {name=l60 lab=drv_sa2}
 C {devices/lab_pin.sym} -200 -460 0 0 {name=l61 lab=g_sb2}

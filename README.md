@@ -91,8 +91,8 @@ Every bench simulates the transistor netlists at the corner it is run at, with t
 the loop through d_cosim. The switch matrix is simulated as drawn and the other blocks from
 their schematics. `make extracted` reads the matrix's GDS into Magic, extracts it flat with
 its wiring capacitance, and merges each set of parallel fingers or capacitor units into one
-device with m. Its 472 devices become the schematic's 137, and all 515 wiring capacitors
-(8.22 pF) are kept. Inner nets take their flat schematic names (xdrv_sa1.x becomes
+device with m. Its 536 devices become the schematic's 163, and its 628 wiring capacitors
+(10.46 pF) are kept, with 52 of zero value dropped. Inner nets take their flat schematic names (xdrv_sa1.x becomes
 xdrv_sa1_x), from a point on each net that the layout script writes beside the GDS.
 Sign-off matches this netlist against the schematic before it simulates it.
 

@@ -554,7 +554,8 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    The planted timer slip first drew the half-unit cell at the symbol's
    default size. That moved the calibrated widths by only 2 to 11 %, and
    power_ratio stayed above 4 (model, each corner, on a patched copy).
-   The slip now draws the cell at the comparator tail's size, which cuts
+   The slip now draws the cell at the comparator tail's size then (W=50
+   L=0.5), which cuts
    every calibrated step to about 1.2 us, and power_ratio falls to 3.07,
    3.44 and 2.52 at tt, ss_cold and ff_hot (same runs).
 

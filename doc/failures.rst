@@ -688,3 +688,18 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    section 6). The same bench took 12.1 and 10.3 CPU minutes an hour
    apart on the shared machine, so time points, not CPU minutes, compare
    decks.
+
+8.9 Flip charge over budget after the timer's redesign
+   With the one-shot timer, the boosted follower and the new residual
+   comparator merged, a flip drew 0.525 to 0.586 nC at VS 1.93 to 1.95 V,
+   0.31 to 0.37 nC of it in blanking, because the timer's comparator tail
+   alone drew 1 uA (startup, ss_cold, scratch run on the merge). Cutting
+   the tail to 200 nA lengthened code 31 by only 3 % at tt, so the
+   comparator had been far over-biased. The tail, the DAC's feeder and the
+   threshold's current were cut (the threshold's resistor string doubled
+   to hold the threshold 0.5 V below vdd18), and the boost's level shifter
+   draws a few nA. Blanking now takes 0.12 to 0.15 nC and the worst flip
+   0.409 nC; code 31 reads 2.447 us and code 0 18.44 us at tt (startup,
+   ss_cold, and timer at each corner, on 3fc4728). In the same start-up
+   run vdd18 still dips to 1.488 to 1.506 V in the steps, with VS at 1.93
+   to 1.95 V, just below the corner's 2.0 V; this is not fixed.

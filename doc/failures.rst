@@ -703,3 +703,14 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    ss_cold, and timer at each corner, on 3fc4728). In the same start-up
    run vdd18 still dips to 1.488 to 1.506 V in the steps, with VS at 1.93
    to 1.95 V, just below the corner's 2.0 V; this is not fixed.
+
+8.10 Flip charge read while the bench forced the latches
+   With sc1 and sc2 on their bootstraps the start-up run at ss_cold
+   flipped from 10.2 ms on, while the bench still pushed every
+   level-shifter latch set (until 25 ms), and the first two flips read
+   0.650 and 0.669 nC: 0.41 to 0.43 nC in blanking, and about 1.2 uA drawn
+   from VS between flips against 0.085 uA after the release, so the
+   drivers were fighting the bench's forcing currents (startup, ss_cold,
+   whole run on 308da95, not finished). The flips after the release read
+   0.228 to 0.410 nC. The bench now takes the charge from the flips after
+   the release only.

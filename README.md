@@ -103,7 +103,7 @@ The whole-interface benches are listed below.
 | harvest | 47 uH: calibration from reset with CB empty; CB balance from restarts of a falling and a rising flip; three measured flips from that balance, judged for CB drift over a full cycle; power into VS held at 4.0 V over one cycle against eight held loads of the diode-NMOS bridge in the same run |
 | sweep33, sweep500 | calibration from reset, then the calibrated code from restarts 1 ms before a rising and a falling turn-off at 0.55 and 0.63 of VS, judged at its own CB balance; each neighbour from one restart per direction at that balance, carried to its own balance along the calibrated code's lines of drift and efficiency over VB (its own four restarts where it is carried more than 50 mV and comes within 1 point); the search walks on while the best code lies at an edge (at most three more); a flip during which the IP delivers more than 1 nC into VS is one in which the rectifier conducted, and its code is refused |
 | cal_low_vs | 500 uH with VS held at 2.0 V, below vs_cal, at every corner: calibration from reset with CB empty, then the calibrated code and its neighbours judged as sweep500 judges them |
-| startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, then on for five half-cycles after the first triple flip: the triple flips that turn the sign of VPN, those in the last four of the five half-cycles, and the charge each flip draws from VS over its wait, steps and blanking |
+| startup | 10 nF from 0 V with 2 Mohm and the node's shunt at the corner's supply, every level-shifter latch pushed set until 25 ms, then on for five half-cycles after the first triple flip: the triple flips that turn the sign of VPN, those in the last four of the five half-cycles, and the charge each flip after the latches' release draws from VS over its wait, steps and blanking |
 | reverse | calibration from reset at the corner's supply (4.0 V where that is higher), ended after its last decision, then one half-cycle and its flip at the calibrated code, with the charge drawn back from CS counted from the first reversal of the pass-switch current before the comparator's turn-off edge to the end of the flip |
 | quiescent | mean current from VS at 2.5 V with the transducer still |
 | timer | the timer on sf_ref and sf_vreg from VS at the corner's supply, run high at code 0 through kit cells, started from the state in which the earlier timer stalled (latch, tick and delay nodes near 0.65 V, vdd18 at 1.40 V): tick periods in 100 us and the lowest vdd18; and on a 1.8 V rail, the widths of codes 0 and 31 |

@@ -40,10 +40,9 @@ xfast_timer fast_tmr fast_tmr fast_vdd18 fast_vdd18 sky130_fd_pr__pfet_g5v0d10v5
 xfast_res fast_res fast_res fast_vs fast_vs sky130_fd_pr__pfet_g5v0d10v5 L=4 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---------------------------------------------------------------- flip burst
-* A flip loads vdd18 for about 200 us. The burst of 3 uA is some five times
-* the timer's own draw at code 0, to cover the logic's cells as well. run is
-* high from the logic's kit cell on vdd18, which turns the follower's boost
-* on. The same burst follows with run low, the follower at its idle bias.
+* A timer run draws a few microamps for about 200 us, with run high from the
+* logic's kit cell on vdd18, which turns the follower's boost on. The same
+* burst follows with run low, the follower at its idle bias.
 vrun_in run_in 0 pwl(0 0 16.99m 0 16.991m 1.8 17.201m 1.8 17.202m 0)
 xrun_buf run_in 0 0 vdd18 vdd18 run sky130_fd_sc_hd__buf_2
 iburst vdd18 0 pulse(0 3u 17m 1u 1u 200u 1)

@@ -23,7 +23,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 700 100 0 0 {name=M1 W=1 L=1 nf=1 mult=1 model=pf
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M2 W=1 L=1 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1100 100 0 0 {name=M2 W=1 L=1 nf=1 mult=20 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 240 0 0 {name=M3 W=1 L=0.5 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M4 W=0.5 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 640 0 0 {name=M4 W=0.5 L=1 nf=1 mult=40 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -39,7 +39,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 640 0 0 {name=M5 W=0.5 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 1 {name=M60 W=1 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 1 {name=M60 W=1 L=1 nf=1 mult=10 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 340 240 0 1 {name=M61 W=1 L=0.5 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 340 640 0 1 {name=M62 W=2.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 340 640 0 1 {name=M62 W=5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3140 500 0 0 {name=M19 W=1 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 4380 640 0 0 {name=M20 W=0.5 L=1 nf=1 mult=20 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4380 640 0 0 {name=M20 W=0.5 L=1 nf=1 mult=40 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,23 +119,23 @@ C {sky130_fd_pr/nfet_01v8.sym} 4380 500 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 80 0 0 {name=R1 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 160 0 0 {name=R2 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 240 0 0 {name=R3 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 320 0 0 {name=R4 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 400 0 0 {name=R5 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 80 0 0 {name=R6 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 160 0 0 {name=R7 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 240 0 0 {name=R8 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 320 0 0 {name=R9 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 400 0 0 {name=R10 L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 380 2 1 {name=C3 W=7 L=7 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 80 0 0 {name=R1 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 160 0 0 {name=R2 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 240 0 0 {name=R3 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 320 0 0 {name=R4 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 400 0 0 {name=R5 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 80 0 0 {name=R6 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 160 0 0 {name=R7 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 240 0 0 {name=R8 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 320 0 0 {name=R9 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 400 0 0 {name=R10 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 380 2 1 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 240 2 1 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3440 240 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 5260 640 0 0 {name=M23 W=25 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5260 640 0 0 {name=M23 W=50 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -163,7 +163,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 5840 240 0 0 {name=M29 W=2 L=0.5 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 5840 640 0 0 {name=M30 W=25 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5840 640 0 0 {name=M30 W=50 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -313,18 +313,14 @@ C {devices/lab_pin.sym} 3880 2180 0 1 {name=l157 lab=gnd}
 C {devices/lab_pin.sym} 3880 2150 0 1 {name=l158 lab=gnd}
 T {empties dl while tick is low} 3890 2200 0 0 0.2 0.2 {}
 T {Bias} 100 -120 0 0 0.3 0.3 {}
-T {Bias currents are kept low because the timer
-runs through the ten blanking periods of every
-flip, and a flip may draw only 0.5 nC from VS
-at 2.0 V.} 300 -125 0 0 0.2 0.2 {}
 T {reference input,
 10 nA} 540 55 0 0 0.2 0.2 {}
-T {x10 feeder, 100 nA} 1130 135 0 0 0.2 0.2 {}
+T {x20 feeder, 200 nA} 1130 135 0 0 0.2 0.2 {}
 T {feeder off between
 flips} 1130 275 0 0 0.2 0.2 {}
-T {20 base cells of 5 nA} 1130 675 0 0 0.2 0.2 {}
+T {40 base cells of 5 nA} 1130 675 0 0 0.2 0.2 {}
 T {holds the mirror off} 930 675 0 0 0.2 0.2 {}
-T {x2 feeder, 20 nA} 210 135 0 0 0.2 0.2 {}
+T {x10 feeder, 100 nA} 210 135 0 0 0.2 0.2 {}
 T {feeder off between
 flips} 210 275 0 0 0.2 0.2 {}
 T {own diode: comparator
@@ -358,26 +354,25 @@ T {reset 0.5 V
 within 20 ns} 3470 275 0 0 0.2 0.2 {}
 T {CT near 1.9 pF:
 code 0 at 18.3 us} 3680 285 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4080 72 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4080 152 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4080 232 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4080 312 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4080 392 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4520 72 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4520 152 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4520 232 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4520 312 0 0 0.2 0.2 {}
-T {10 x 450 um, 5 Mohm: 0.5 V} 4520 392 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 72 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 152 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 232 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 312 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 392 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 72 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 152 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 232 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 312 0 0 0.2 0.2 {}
+T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 392 0 0 0.2 0.2 {}
 T {matches the DAC
 switches} 4410 535 0 0 0.2 0.2 {}
-T {100 nA into R, 20 base
+T {200 nA into R, 40 base
 cells} 4410 675 0 0 0.2 0.2 {}
-T {soaks kickback, with
-R x C3 near 0.5 us} 4910 365 0 0 0.2 0.2 {}
+T {soaks kickback from
+the input pair} 4910 365 0 0 0.2 0.2 {}
 T {Comparator} 5060 -120 0 0 0.3 0.3 {}
-T {tail 200 nA, code 31
-only 3 % longer than
-at 1 uA} 5290 675 0 0 0.2 0.2 {}
+T {tail 1 uA for a short
+delay} 5290 675 0 0 0.2 0.2 {}
 T {input pair} 5190 535 0 0 0.2 0.2 {}
 T {mirror load} 5390 275 0 0 0.2 0.2 {}
 T {parks o1 high when

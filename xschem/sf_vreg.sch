@@ -296,7 +296,7 @@ would slew on 10 nA alone} 650 -800 0 0 0.2 0.2 {}
 T {copy of R1, about 10 MOhm,
 0.1 to 0.2 uA at VS 2 V} 650 -700 0 0 0.2 0.2 {}
 T {off once running} 650 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -900 0 0 {name=Mls_p W=2 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 -900 0 0 {name=Mls_p W=9 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,8 +390,8 @@ M4b is kept small: its gate loads vg, which ib_reg charges
 at start-up, and delays the POR's release.} 2900 -1100 0 0 0.2 0.2 {}
 T {run from the logic, vdd18 domain} 2900 -340 0 0 0.2 0.2 {}
 T {level shift: pull-up from
-ib_reg, a few nA, drawn
-only while run; small,
+ib_reg, some 30 nA, only
+while run; short and small,
 as its gate loads ib_reg} 3130 -1030 0 0 0.2 0.2 {}
 T {VS-domain NOR: boost held off
 while the POR holds, before

@@ -714,3 +714,19 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
    whole run on 308da95, not finished). The flips after the release read
    0.228 to 0.410 nC. The bench now takes the charge from the flips after
    the release only.
+
+8.11 Calibrations far slower in the whole run with the timer's bias cut
+   In the whole run on 308da95 (interrupted before its end), the
+   calibration deck of harvest at ff_hot ran for more than 27 CPU minutes
+   and was stopped at the bench's 40 minutes, the calibration of sweep500
+   at ff_hot ran past 38 CPU minutes, and reverse at tt, sample 8, past
+   22, where the other 19 reverse calibrations at tt and ss_cold took 7 to
+   9 minutes. The harvest deck rerun alone took 5.5 CPU minutes without
+   the sign-off's simulator settings (ngbehavior=hsa among them) and more
+   than 12 with them, so the slow run is a state of the simulation, not of
+   the machine's load. The cause was not found in the time left. The
+   timer's bias cut of section 8.9 was the last change that no whole-
+   interface run at VS 4.0 V had exercised, and it narrowed the timer
+   comparator's pulse to 5 to 8 ns at ff_hot, so it was taken out; the
+   flip-charge row is listed as open again with its earlier figure. No
+   whole run was made after that.

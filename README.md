@@ -175,8 +175,9 @@ comes from the same extraction. The datasheet (`doc/datasheet.rst`) is built fro
 These tables predate the one-shot timer, the boosted vdd18 follower, the redrawn residual
 comparator, the bootstrapped sense switches and sc1 and sc2, the logic's sense output and the rows
 cal_low_vs (now at VS 2.0 V at every corner), rescmp_delay, timer_midrail, startup_late_flips and
-flip_charge. The one whole run of those circuits (308da95) was stopped before its end (Failures,
-section 8.11), so no table of them is given here. Its finished benches read: harvest at tt and
+flip_charge. The one whole run of those circuits, made with a cut of the timer's bias that was
+then taken out (308da95), was stopped before its end (Failures, section 8.11), so no table of
+them is given here. Its finished benches read: harvest at tt and
 ss_cold, power_ratio 7.345 and 8.264 and flip_eff_pct 79.14 and 79.63 %; sweep33 gaps of 0.28,
 0.19 and 0.13 points at tt, ss_cold and ff_hot; sweep500 gaps of 0 at tt and ss_cold with
 cal_eff_pct 87.17 and 86.93 %; startup with 8 triple flips and late_flips 4 at every corner; and

@@ -399,6 +399,9 @@ of the deck; all others are ``signoff sim`` runs of the named bench.
 6. Open
 =======
 
+Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
+8.4). Section 6.4 is still open.
+
 6.1 Residual comparator offset
    Over 10 mismatch samples at tt the first comparator's offset spanned
    -2.5 to 7.0 mV (offset, tt), against a budget of 1.5 mV. The redrawn

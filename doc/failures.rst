@@ -731,5 +731,9 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    timer's bias cut of section 8.9 was the last change that no whole-
    interface run at VS 4.0 V had exercised, and it narrowed the timer
    comparator's pulse to 5 to 8 ns at ff_hot, so it was taken out; the
-   flip-charge row is listed as open again with its earlier figure. No
-   whole run was made after that.
+   flip-charge row is listed as open again with its earlier figure. With
+   it taken out, the same harvest calibration at ff_hot ran in 4.5
+   minutes and calibrated to code 12 (harvest, ff_hot, signoff sim on
+   the commit after it), while the run of reverse at tt, sample 8, with
+   the cut in, rerun alone with the sign-off's settings, was still going
+   after 14 CPU minutes. No whole run was made after the change.

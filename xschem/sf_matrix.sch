@@ -116,7 +116,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 7540 0 0 0 {name=MSN_sc2 W=600 L=0.5 nf=30 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {the same over pz_p} 7585 -28 0 0 0.15 0.15 {}
+T {600 um as sc1; gate
+bootstrapped over pz_p} 7585 -28 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 7560 0 0 1 {name=l40 lab=gnd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 8140 0 0 0 {name=MSSP_A W=10 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

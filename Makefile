@@ -32,7 +32,7 @@ $(BUILD)/xschem/sf_ref.spice: xschem/sf_ref_core.sch xschem/sf_ref_core.sym
 # sf_vreg draws one flag detector twice
 $(BUILD)/xschem/sf_vreg.spice: xschem/sf_vsdet.sch xschem/sf_vsdet.sym
 
-# sf_matrix draws one driver six times and one bootstrap three times
+# sf_matrix draws one driver six times and one bootstrap five times
 $(BUILD)/xschem/sf_matrix.spice: xschem/sf_drv.sch xschem/sf_drv.sym xschem/sf_boot.sch xschem/sf_boot.sym
 
 clean:

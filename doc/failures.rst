@@ -737,3 +737,15 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    the commit after it), while the run of reverse at tt, sample 8, with
    the cut in, rerun alone with the sign-off's settings, was still going
    after 14 CPU minutes. No whole run was made after the change.
+
+8.12 sc1 and sc2 held only by the end of the latch push
+   In the start-up run at ss_cold before sc1 and sc2 were bootstrapped,
+   VS sat near 0.8 V until the bench stopped pushing the latches set at
+   25 ms, and the first flip came at 26.9 ms (startup, ss_cold, scratch
+   run on the merge of the timer's redesign): the gates of sc1 and sc2,
+   driven straight from their drivers, rose to 0.67 to 0.94 V on a slow
+   VS ramp with the latches pushed (scratch ramp runs of the matrix
+   alone), enough to short the transducer at ff. Behind the bootstraps
+   those gates peak at 0.09 to 0.17 V on 10 us and 1 ms ramps, VS reaches
+   1.89 V by 4 ms at ss_cold, and the POR releases at 4.4 ms with the
+   latches still pushed (same runs on 4ab0cd5).

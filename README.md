@@ -68,7 +68,9 @@ because the drift a flip is linear in VB. The reverse bench starts CB at 0.6 of 
 sa1, sa2 and sb1 pass nodes near 0.6 VS, where a transmission gate has little drive at VS
 2.0 V. Each is one NMOS whose gate is bootstrapped: a 14 pF capacitor charged to VS while the
 switch is off is placed between its gate and its terminal, so the gate drive is about 0.86 VS
-at any terminal voltage. Two off PMOS clamp lx_a and lx_b to VS, because a step that ends with
+at any terminal voltage. sc1 and sc2 share two more bootstraps with the sense switches beside
+them, over their pz_n and pz_p terminals, because with CB nearly empty those terminals lift to
+about VS/2 in the first steps. Two off PMOS clamp lx_a and lx_b to VS, because a step that ends with
 current in the inductor leaves it no other path in the dead time.
 
 ## 3. Ports

@@ -745,7 +745,7 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    run on the merge of the timer's redesign): the gates of sc1 and sc2,
    driven straight from their drivers, rose to 0.67 to 0.94 V on a slow
    VS ramp with the latches pushed (scratch ramp runs of the matrix
-   alone), enough to short the transducer at ff. Behind the bootstraps
+   alone), enough to short the transducer. Behind the bootstraps
    those gates peak at 0.09 to 0.17 V on 10 us and 1 ms ramps, VS reaches
    1.89 V by 4 ms at ss_cold, and the POR releases at 4.4 ms with the
    latches still pushed (same runs on 4ab0cd5).

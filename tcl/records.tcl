@@ -10,6 +10,7 @@ set doc    [file join $root doc corners.rst]
 
 set crossing_corners {ss_cold ff_hot_low ss_rc_low ff_rc_high}
 set crossing_benches {ref_loop ref_start vreg cmp_start rect rescmp quiescent}
+set timer_corners    {tt ss_cold ff_hot ff_hot_low ss_rc_low ff_rc_high}
 set sweep_corners    {tt ss_cold ff_hot}
 
 # ngspice processes at once, eight unless SF_CORES asks for fewer
@@ -112,15 +113,23 @@ set crossing_figures {
     rect      {turnoff_ua_p turnoff_ua_n delay_us_p idle_na}
     rescmp    {trip_low trip_half delay_rise_half_ns delay_fall_half_ns}
     quiescent {ivs_ua vdd18_v}
+    timer_range {width_short_us width_long_us vdd18_v}
 }
 
+# The timer's span runs at the sign-off corners as well, since its rows in
+# the records hold it to the specification's step widths at all six.
 proc crossings {} {
-    global crossing_corners crossing_benches crossing_figures
+    global crossing_corners crossing_benches crossing_figures timer_corners
     simulate crossings $crossing_benches $crossing_corners -j 3
-    set table [figures crossings]
+    simulate crossings_timer timer_range $timer_corners -j 3
+    set table [dict merge [figures crossings] [figures crossings_timer]]
     set rows {}
-    foreach bench $crossing_benches {
-        foreach corner $crossing_corners {
+    foreach bench [concat $crossing_benches timer_range] {
+        set corners $crossing_corners
+        if {$bench eq "timer_range"} {
+            set corners $timer_corners
+        }
+        foreach corner $corners {
             set values {}
             foreach name [dict get $crossing_figures $bench] {
                 set value [figure $table $bench $corner $name]
@@ -132,7 +141,19 @@ proc crossings {} {
             lappend rows [list $bench $corner [join $values ", "]]
         }
     }
-    write_section crossings [rst_table {Bench Corner Figures} $rows]
+    # the verdicts that signoff sim printed for the timer's rows
+    set verdicts {}
+    set handle [open [file join $::out crossings_timer.log] r]
+    foreach line [split [read $handle] "\n"] {
+        if {[string match "row timer_*" $line]} {
+            append verdicts "   $line\n"
+        }
+    }
+    close $handle
+    if {$verdicts eq {}} {
+        set verdicts "   no verdict on the timer's rows was printed\n"
+    }
+    write_section crossings "[rst_table {Bench Corner Figures} $rows]\nThe verdicts of ``signoff sim`` on the timer's rows::\n\n$verdicts"
 }
 
 # One row a sweep run: the calibrated code against the best judged one

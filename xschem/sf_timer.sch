@@ -119,16 +119,16 @@ C {sky130_fd_pr/nfet_01v8.sym} 4380 500 0 0 {name=M21 W=1 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 80 0 0 {name=R1 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 160 0 0 {name=R2 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 240 0 0 {name=R3 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 320 0 0 {name=R4 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3960 400 0 0 {name=R5 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 80 0 0 {name=R6 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 160 0 0 {name=R7 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 240 0 0 {name=R8 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 320 0 0 {name=R9 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4400 400 0 0 {name=R10 L=225 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 80 0 0 {name=R1 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 160 0 0 {name=R2 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 240 0 0 {name=R3 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 320 0 0 {name=R4 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3960 400 0 0 {name=R5 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 80 0 0 {name=R6 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 160 0 0 {name=R7 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 240 0 0 {name=R8 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 320 0 0 {name=R9 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 4400 400 0 0 {name=R10 L=212 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4780 380 2 1 {name=C3 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3660 240 2 1 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 3440 240 0 0 {name=M22 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -350,20 +350,22 @@ T {switch, also cascode} 3170 535 0 0 0.2 0.2 {}
 T {code4, 16 units, same
 base cell} 3170 675 0 0 0.2 0.2 {}
 T {Threshold and timing capacitor} 3380 -120 0 0 0.3 0.3 {}
-T {reset 0.5 V
+T {string length centres the widths in 3.2 to 12.6 us,
+which R x C moves by -24 to +37 %} 3960 -40 0 0 0.2 0.2 {}
+T {reset 0.4 V
 within 20 ns} 3470 275 0 0 0.2 0.2 {}
 T {CT near 1.9 pF:
-code 0 at 18.3 us} 3680 285 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 72 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 152 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 232 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 312 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4080 392 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 72 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 152 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 232 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 312 0 0 0.2 0.2 {}
-T {10 x 225 um, 2.5 Mohm: 0.5 V} 4520 392 0 0 0.2 0.2 {}
+code 0 at 17.3 us} 3680 285 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4080 72 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4080 152 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4080 232 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4080 312 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4080 392 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4520 72 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4520 152 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4520 232 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4520 312 0 0 0.2 0.2 {}
+T {10 x 212 um, 2.0 Mohm: 0.40 V} 4520 392 0 0 0.2 0.2 {}
 T {matches the DAC
 switches} 4410 535 0 0 0.2 0.2 {}
 T {200 nA into R, 40 base

@@ -399,3 +399,9 @@ bench names are the benches of the sign-off configuration.
      - sense is read a whole timer period after it rises, and is held
        to the next rising edge of tick.
      - flow (row logic_setup_slack)
+   * - 43
+     - Code 31, half-unit cell on, lasted 3.25 us at ff, 70 C, passives
+       high: R x C moves widths -24 to +37 %, not +-20 %.
+     - Minor
+     - Threshold string 10 x 212 um.
+     - timer_range (records, six corners)

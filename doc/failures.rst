@@ -749,3 +749,26 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    those gates peak at 0.09 to 0.17 V on 10 us and 1 ms ramps, VS reaches
    1.89 V by 4 ms at ss_cold, and the POR releases at 4.4 ms with the
    latches still pushed (same runs on 4ab0cd5).
+
+8.13 Shortest step over 3.2 us with the passives high at ff
+   Code 31 with the half-unit cell on lasted 3.246 us at ff, 70 C, VS
+   5.0 V with res and cap high (ff_rc_high), against the specification's
+   3.2 us, while code 0 with the half-unit cell on lasted 13.59 us at its
+   tightest corner, ss_rc_low (timer_range, all six corners of the
+   records configuration, on 6d43654). Every width is CT times the
+   threshold string's drop over a DAC current mirrored from the same bias
+   as the string's, so it follows the product of res_high_po and the MIM
+   capacitor. Over the sign-off corners and the crossings that product
+   moves the widths by -24 to +37 % against tt, where +-20 % had been
+   budgeted, and the 1.8 V-rail timer bench at the sign-off corners never
+   met passives high at ff. Fix: the ten threshold resistors are 212 um
+   long instead of 225 um, which cuts the drop to 0.40 V at tt and every
+   width by some 5.5 %. Code 31 now lasts at most 3.068 us (ff_rc_high)
+   and code 0 at least 13.13 us (ss_rc_low), 4.1 and 4.2 % inside the
+   limits (same bench and corners, on 9c0425d). The flip charge at
+   ss_cold moved from 0.600 to 0.605 nC at its largest flip (startup,
+   ss_cold, on 6d43654 and 9c0425d). Lengths of 215 and 209 um were first
+   compared on a form of the bench that paced the step near 20 ns while
+   run was high. Its widths fell up to 50 ns short of those with a 5 ns
+   step, and faster pacing scattered them by up to 0.27 us, so the bench
+   now holds the step at 5 ns throughout.

@@ -259,7 +259,7 @@ source [file join $root tcl sfmodel.tcl]
 
 set model_params    tests/cases/model_tt.params
 set model_inductors {33e-6 47e-6 68e-6 100e-6 150e-6 220e-6 330e-6 500e-6}
-set model_spreads   {-20 0 20}
+set model_spreads   {-24 0 37}
 set model_supplies  {2.0 2.5 3.0 3.5 4.0 4.5 5.0}
 set model_harvest   {cal_code flip_eff_pct cb_balance_v power_uw bridge_power_uw power_ratio}
 

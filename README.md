@@ -41,7 +41,7 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 The active rectifier charges CS through two pass PMOS, each switched by a self-biased
 common-gate comparator that compares its transducer terminal with VS. The comparator turns the
 switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
-logic. A side is armed only if its switch still conducts one timer period (about 18 us at code
+logic. A side is armed only if its switch still conducts one timer period (about 17 us at code
 0) after it turned on, so a glitch at turn-on starts no flip. A side that already conducts when
 reset releases is taken as turned on at that moment, because at low VS on a small CS the POR can
 fall and rise within one half-cycle. The logic then runs the timer: the
@@ -121,7 +121,9 @@ efficiency moved by up to 4 points with solver settings (Failures, sections 3.9 
 
 Runs too long for CI are make targets, written into `doc/corners.rst` by `tcl/records.tcl` from
 the configuration `records/records.toml`: `make records-crossings` (each block's bench at the
-crossings of the specification's ranges), `make records-sweeps` (all 32 codes at each corner),
+crossings of the specification's ranges, and the flip timer's span on its own supply there and
+at the sign-off corners, whose two rows hold its widths at codes 31 and 0 to the specification's
+3.2 and 12.6 us), `make records-sweeps` (all 32 codes at each corner),
 `make records-sweep47` (all 32 codes at 47 uH, typical), `make records-mismatch` (calibration
 over ten mismatch seeds) and `make records-model` (the model over the board inductor, the
 timer's R x C and VS, also kept as `records/model.csv`).

@@ -772,3 +772,16 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    run was high. Its widths fell up to 50 ns short of those with a 5 ns
    step, and faster pacing scattered them by up to 0.27 us, so the bench
    now holds the step at 5 ns throughout.
+
+8.14 Start-up run near its time-out
+   The CI run on 545a87b ended with the sign-off target failing after
+   104 min 14 s and 580 CPU minutes; the part of its log that was read
+   shows sf_matrix passing and not the verdict line of scuttle_flip. The
+   same check on an 8-core machine here took 450 CPU minutes (.ci/run on
+   6529c5e), and in it, and in the part of a run on 545a87b that ended,
+   the start-up run at ss_cold took 25.9 and 24.3 minutes against the
+   bench's 30-minute time-out, the only run within a fifth of its own.
+   At the CI machine's pace (some 1.3 times slower) it comes near 33
+   minutes, and a run that times out fails. Fix: the start-up bench's
+   time-out is 60 minutes. The cause is inferred from those times: the
+   failing run's own start-up log was not seen.

@@ -405,3 +405,10 @@ bench names are the benches of the sign-off configuration.
      - Minor
      - Threshold string 10 x 212 um.
      - timer_range (records, six corners)
+   * - 44
+     - Datasheet and README gave VS 2.0 to 5.0 V unconditionally; flips
+       need a rectifier turn-off, so VS held from reset at or above the
+       4.0 V peak harvests nothing.
+     - Minor
+     - Both now state the condition.
+     - No bench: documents only

@@ -345,6 +345,9 @@ append text [list_table {40 60} {
     {"Inductors" "47 uH with 10 Ohm, 33 uH with 6 Ohm, 500 uH with 25 Ohm"}
     {"Load" "RL 200 kOhm, or VS held by a source as each row states"}
 }]
+append text "Flips start only after the rectifier has conducted, so from reset, or after\n"
+append text "the transducer has been still, harvesting begins only while VS is below the\n"
+append text "transducer's open-circuit peak.\n\n"
 
 # ---------------------------------------------------------------- characteristics
 append text [heading "4. Characteristics" =]

@@ -41,15 +41,17 @@ them are SPICE in `spice/`; the logic is SystemVerilog in `rtl/`.
 The active rectifier charges CS through two pass PMOS, each switched by a self-biased
 common-gate comparator that compares its transducer terminal with VS. The comparator turns the
 switch off when the forward current falls to about 2 uA, and that turn-off arms a flip in the
-logic. A side is armed only if its switch still conducts one timer period (about 17 us at code
-0) after it turned on, so a glitch at turn-on starts no flip. A side that already conducts when
-reset releases is taken as turned on at that moment, because at low VS on a small CS the POR can
-fall and rise within one half-cycle. The logic then runs the timer: the
-first period is a wait, and the next three are the steps A, Z and B of a falling flip (B, Z
-and A of a rising one), separated by the timer's tick, which keeps every switch open for 50 to
-200 ns. The tick is a one-shot started by its own rising edge, so the timer's loop has no rest
-point half way up vdd18. Ten periods of blanking at the timer's longest
-code follow, during which both comparators are ignored.
+logic. Flips start only after the rectifier has conducted, so from reset, or after the
+transducer has been still, harvesting begins only while VS is below the transducer's
+open-circuit peak. A side is armed only if its switch still conducts one timer period (about
+17 us at code 0) after it turned on, so a glitch at turn-on starts no flip. A side that already
+conducts when reset releases is taken as turned on at that moment, because at low VS on a small
+CS the POR can fall and rise within one half-cycle. The logic then runs the timer: the first
+period is a wait, and the next three are the steps A, Z and B of a falling flip (B, Z and A of
+a rising one), separated by the timer's tick, which keeps every switch open for 50 to 200 ns.
+The tick is a one-shot started by its own rising edge, so the timer's loop has no rest point
+half way up vdd18. Ten periods of blanking at the timer's longest code follow, during which
+both comparators are ignored.
 
 At start-up the logic searches the 5-bit code from 10000, one decision a flip at the end of the
 flip's first step, where the inductor current started from zero. The residual comparator reads
@@ -273,6 +275,7 @@ run at once. The run before the step pacing took 78 min 5 s (482 CPU minutes).
 
 | Run | Wall time | CPU time |
 |---|---|---|
+| CI on 545a87b, the CI machine; failed, its start-up run likely past its 30-minute time-out (Failures, section 8.14) | 104 min 14 s | 580 CPU minutes (user and system of the check) |
 | `.ci/run` on a fresh clone of 6529c5e, 8 cores | 79 min 4 s | 450 CPU minutes (user and system of the check) |
 | `.ci/run` on a fresh clone of 657a070, 8 cores | 52 min 13 s | 279 CPU minutes (user and system of the check) |
 | `.ci/run` on a fresh clone of 2fd2a1b, 8 cores | 33 min 46 s | 200 CPU minutes |

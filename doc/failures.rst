@@ -784,4 +784,6 @@ Sections 6.2, 6.5 and 6.8 were mended later (sections 8.5 to 8.7, 8.1 and
    At the CI machine's pace (some 1.3 times slower) it comes near 33
    minutes, and a run that times out fails. Fix: the start-up bench's
    time-out is 60 minutes. The cause is inferred from those times: the
-   failing run's own start-up log was not seen.
+   failing run's own start-up log was not seen. In the next whole run
+   here (.ci/run on 2c7ecb0, exit 0, 100 min 35 s) the same run took
+   30.1 minutes.
